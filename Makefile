@@ -1,0 +1,50 @@
+# akasha-column build
+
+COSIM_DIR := build/cosim
+COSIM_WORK := $(COSIM_DIR)/work
+COSIM_LIB := $(COSIM_DIR)/column_ctrl.so
+COSIM_SOURCES := rtl/column_ctrl.sv rtl/column_ctrl_cosim.sv
+
+.PHONY: all cosim stimulus column test pytest signoff clean
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+all: cosim
+
+cosim: $(COSIM_LIB)
+
+# vlnggen builds in the working folder and names its library after the first
+# argument that ends in .v, and a build from .sv files alone comes out as a
+# hidden ".so". Link the wrapper in as column_ctrl.v to fix the name.
+# --x-initial-edge applies the reset at time zero, because rst_n starts low
+# and Verilator would otherwise wait for the first clock edge.
+$(COSIM_LIB): $(COSIM_SOURCES)
+	rm -rf $(COSIM_WORK)
+	mkdir -p $(COSIM_WORK)
+	ln -s $(abspath rtl/column_ctrl_cosim.sv) $(COSIM_WORK)/column_ctrl.v
+	cd $(COSIM_WORK) && ngspice vlnggen -- --x-initial-edge \
+		--top-module column_ctrl_cosim column_ctrl.v $(abspath rtl/column_ctrl.sv)
+	cp $(COSIM_WORK)/column_ctrl.so $@
+
+# Regenerate the operand stimulus of the column bench
+stimulus:
+	python3 -m akasha.kernels stimulus --start 102e-6 > benches/column_stimulus.spice
+
+# Run the whole column at typical and print its codes
+column: cosim
+	signoff sim signoff/akasha_column.toml column --corner tt
+
+# Run every test: pytest, then the sign-off of each configuration
+test: pytest signoff
+
+pytest:
+	python3 -m pytest -q
+
+signoff: cosim
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

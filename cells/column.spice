@@ -1,0 +1,37 @@
+* Compute-in-memory column
+.subckt column iref a_in0 a_in1 a_in2 a_in3 w_in0 w_in1 w_in2 w_in3 vcm_a vcm_w
++ wr_a wr_b rd_a rd_b pre ramp_rst ramp_dn cmp vdd vss
+
+* bias
+Xbias iref vbp vbc vcm_a vcm_w icmp iramp vdd vss bias
+
+* multiply-accumulate core
+Xcore a_in0 a_in1 a_in2 a_in3 w_in0 w_in1 w_in2 w_in3 vcm_a vcm_w outp outn vbp vbc
++ write_a write_a_b write_b write_b_b read_a read_a_b read_b read_b_b precharge precharge_b vdd vss core
+
+* converter
+Xramp ramp outn iramp reset reset_b down vdd vss ramp
+Xcmp ramp outp cmp icmp vdd vss comparator
+
+* control drivers
+Xdrv wr_a wr_b rd_a rd_b pre ramp_rst ramp_dn write_a write_a_b write_b write_b_b
++ read_a read_a_b read_b read_b_b precharge precharge_b reset reset_b down vdd vss drivers
+
+* estimated wire loads
+Cwwa write_a vss 20f
+Cwwab write_a_b vss 20f
+Cwwb write_b vss 20f
+Cwwbb write_b_b vss 20f
+Cwra read_a vss 20f
+Cwrab read_a_b vss 20f
+Cwrb read_b vss 20f
+Cwrbb read_b_b vss 20f
+Cwpc precharge vss 20f
+Cwpcb precharge_b vss 20f
+Cwrr reset vss 5f
+Cwrrb reset_b vss 5f
+Cwdn down vss 5f
+Cwramp ramp vss 10f
+Cwvbp vbp vss 20f
+Cwvbc vbc vss 20f
+.ends column

@@ -1,0 +1,37 @@
+* Multiply-accumulate core
+.subckt core a_in0 a_in1 a_in2 a_in3 w_in0 w_in1 w_in2 w_in3 vcm_a vcm_w outp outn vbp vbc
++ write_a write_a_b write_b write_b_b read_a read_a_b read_b read_b_b precharge precharge_b vdd vss
+
+* activation memories
+Xma0 a_in0 a0 vcm_a write_a write_a_b write_b write_b_b read_a read_a_b read_b read_b_b precharge precharge_b vdd vss amem
+Xma1 a_in1 a1 vcm_a write_a write_a_b write_b write_b_b read_a read_a_b read_b read_b_b precharge precharge_b vdd vss amem
+Xma2 a_in2 a2 vcm_a write_a write_a_b write_b write_b_b read_a read_a_b read_b read_b_b precharge precharge_b vdd vss amem
+Xma3 a_in3 a3 vcm_a write_a write_a_b write_b write_b_b read_a read_a_b read_b read_b_b precharge precharge_b vdd vss amem
+
+* weight memories
+Xmw0 w_in0 w0 vcm_w write_a write_a_b write_b write_b_b read_a read_a_b read_b read_b_b precharge precharge_b vdd vss amem
+Xmw1 w_in1 w1 vcm_w write_a write_a_b write_b write_b_b read_a read_a_b read_b read_b_b precharge precharge_b vdd vss amem
+Xmw2 w_in2 w2 vcm_w write_a write_a_b write_b write_b_b read_a read_a_b read_b read_b_b precharge precharge_b vdd vss amem
+Xmw3 w_in3 w3 vcm_w write_a write_a_b write_b write_b_b read_a read_a_b read_b read_b_b precharge precharge_b vdd vss amem
+
+* multipliers
+Xg0 a0 vcm_a w0 vcm_w outp outn vbp vbc vdd gilbert
+Xg1 a1 vcm_a w1 vcm_w outp outn vbp vbc vdd gilbert
+Xg2 a2 vcm_a w2 vcm_w outp outn vbp vbc vdd gilbert
+Xg3 a3 vcm_a w3 vcm_w outp outn vbp vbc vdd gilbert
+
+* summing loads
+Xl outp outn vss load
+
+* estimated wire loads
+Cwp outp vss 15f
+Cwn outn vss 15f
+Cwa0 a0 vss 5f
+Cwa1 a1 vss 5f
+Cwa2 a2 vss 5f
+Cwa3 a3 vss 5f
+Cww0 w0 vss 5f
+Cww1 w1 vss 5f
+Cww2 w2 vss 5f
+Cww3 w3 vss 5f
+.ends core

@@ -1,0 +1,135 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it,
+working concrete cases by hand (R1 to R11). A second reading of the plan and
+the specification found two more cases (S1 and S2), which were checked here by
+simulation. Each row gives the failing case, its severity, the fix as built
+(or the reason for none) and the test or run that covers it. "Column bench"
+means ``signoff run signoff/akasha_column.toml``, which runs
+``benches/column.sp`` at tt, ss_cold and ff_hot on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - R1
+     - A ramp step of one full scale puts the start on the negative
+       full-scale input, and a step from a supply-scaled capacitor pushes
+       positive full scale past count 31 at ss_cold.
+     - serious
+     - The ramp falls for exactly 16 clock periods, sunk by two copies of the
+       diode that also sets its rising current, so the step is 16 LSB at
+       every corner. The window opens three periods after the ramp turns,
+       which takes up the comparator's delay, so zero reads code 0 at all
+       three corners.
+     - Column bench at every corner: both full-scale codes without overflow
+       (function_corners).
+   * - R2
+     - During settle the comparator is already high for every negative sum,
+       so a level detector latches count 0 for the Sobel and negative
+       full-scale conversions.
+     - serious
+     - Only a synchronised low-to-high transition inside the window is
+       latched. Without one, the level of cmp at the end of the window
+       decides between -16 and +15, both with overflow. The level at the
+       window's start is not used, because the comparator falls about 3 us
+       after the ramp passes below the summing load (see the design notes).
+     - Column bench: Sobel and negative full scale read negative codes
+       without overflow at every corner. The logic testbench with cases for
+       cmp high before the window and for a late trip is not built yet
+       (listed in signoff/pending).
+   * - R3
+     - The LSB follows the MIM corner while the full scale falls with
+       temperature, so the span moves by a ratio of about 1.6 over the
+       corners.
+     - serious
+     - Rows as planned: 22 to 28 codes at tt, 18 to 30 at every corner. The
+       ramp capacitor is sized for a tt span of 23 codes.
+     - function_typical and function_corners.
+   * - R4
+     - Linearising the pairs to 0.15 LSB cuts the full scale so far that the
+       offset reaches 4 LSB.
+     - serious
+     - Activation pairs 4/4 and loads 10/8 in long channels, with the mild
+       attenuation of the read node's charge sharing. Offset and linearity
+       are judged in the same run.
+     - offset_sigma (30 samples) and kernels_typical.
+   * - R5
+     - Correcting a negative sum from the zero and positive full-scale
+       conversions weights the quantisation of the zero conversion by 1.425.
+     - moderate
+     - Not taken over: the specification's two-point correction (zero and
+       positive full scale, both signs) is used, as S2 asks. The negative
+       full-scale asymmetry is printed on its own as nfs_asymmetry_codes.
+     - Column bench prints each kernel's error and the asymmetry.
+   * - R6
+     - pfet_01v8 pairs at 25 nA need 0.91 to 0.97 V of gate drive, which
+       leaves the cascoded tail and a PMOS comparator pair without headroom
+       at 1.71 V.
+     - serious
+     - All pairs and the comparator input in pfet_01v8_lvt. vcm_w from a
+       pfet_01v8 diode hung from vdd, and vcm_a from an lvt diode in its own
+       well below it (0.15 V at ss_cold, 0.42 V at tt).
+     - Column bench at ss_cold. The crossing runs outside CI (slow and cold,
+       fast and hot at low supply) are not done yet (listed).
+   * - R7
+     - pre opens and the read gates close on the same edge, so driver skew
+       pulls part of an operand to common mode.
+     - moderate
+     - Break before make on both sides: pre opens at phase 1 before the read
+       gates close at phase 2, and the read gates open at phase 99 before pre
+       closes at phase 0.
+     - Column bench, both memory sets written and read in turn.
+   * - R8
+     - With no trip, a 5-bit counter over 32 edges wraps to code -16.
+     - moderate
+     - The counter saturates at 31, code +15 with overflow.
+     - Not yet in CI: the logic testbench is listed in signoff/pending.
+   * - R9
+     - A synchronous reset cannot reach a counter whose clock is gated.
+     - moderate
+     - Every register is on the free-running clock with an asynchronous
+       reset.
+     - logic_reset in Icarus is not built yet (listed).
+   * - R10
+     - The droop budget was written as 10 fA where it is 10 pA, and ngspice's
+       default gmin adds about 1 pA/V at every junction.
+     - minor
+     - The droop bench sets gmin to 1e-15, gives every diffusion its area,
+       and lists droop_mv in as_printed.
+     - droop at every corner at 70 C.
+   * - R11
+     - The CI time table left out the planted fault on the model bench.
+     - minor
+     - The column deck runs with a 50 ns maximum step. CI time is reported in
+       each closing note.
+     - .ci/run prints the CI time.
+   * - S1
+     - The window leaves no room for the column's own offset: with a 28-code
+       span at ss_cold, a column with +3 LSB of offset clips at full scale,
+       while every row still passes on matched devices.
+     - serious
+     - Held for the plan. The zero conversion now sits at code 0 at every
+       corner, which leaves 1 to 2 codes at each end at ss_cold, against an
+       offset sigma of about 1.5 LSB. The static trim of the down phase and a
+       mismatch run at ss_cold that requires both full-scale conversions
+       without overflow are not built yet.
+     - Listed in signoff/pending (ramp_trim).
+   * - S2
+     - The plan's correction fits separate gains for the two signs, which
+       hides a gain difference that the specification's two-point
+       correction shows, and the quantisation budget becomes 1.43 LSB.
+     - serious
+     - kernel_error_lsb uses only c_0 and c_fs for both signs, and the
+       asymmetry (c_fs - c_0) - (c_0 - c_nfs) is printed as its own figure.
+       With one gain, the quantisation of the kernel budget is 1.43 LSB,
+       which leaves 0.07 LSB for nonlinearity, memory and comparator errors
+       in the worst case. The simulated errors stay below that because the
+       quantisation of the three conversions rarely adds up.
+     - Column bench (kernels_typical, kernels_corners).
