@@ -41,6 +41,8 @@ pytest:
 	python3 -m pytest -q
 
 signoff: cosim
+	@echo "Open items (signoff/pending):"
+	@grep -v '^#' signoff/pending | grep -v '^$$'
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
