@@ -5,7 +5,7 @@ COSIM_WORK := $(COSIM_DIR)/work
 COSIM_LIB := $(COSIM_DIR)/column_ctrl.so
 COSIM_SOURCES := rtl/column_ctrl.sv rtl/column_ctrl_cosim.sv
 
-.PHONY: all cosim stimulus column test pytest signoff clean
+.PHONY: all cosim stimulus column crossings test pytest signoff clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -33,6 +33,13 @@ stimulus:
 # Run the whole column at typical and print its codes
 column: cosim
 	signoff sim signoff/akasha_column.toml column --corner tt
+
+# Run the benches once at the crossings of the ranges, outside CI.
+# The rows held to tt alone report a miss at these corners, so make goes on
+# past a non-zero exit and the figures are read from the output.
+crossings: cosim
+	-signoff sim signoff/akasha_column.toml column intermod droop --corner ff_hot --at vdd=1.71
+	-signoff sim signoff/crossings/crossings.toml column intermod droop --corner ss_cold_caplow,ff_hot_caphigh
 
 # Run every test: pytest, then the sign-off of each configuration
 test: pytest signoff

@@ -13,16 +13,14 @@ Voff off 0 0
 Xcore vcm_a vcm_a vcm_a vcm_a vcm_w vcm_w vcm_w vcm_w vcm_a vcm_w outp outn vbp vbc
 + on off on off on off on off on off vdd 0 core
 
-* comparator, its ramp input swept about the reference load
-Vsweep ramp outn 0
-Xcmp ramp outp cmp icmp vdd 0 comparator
-Bhalf half 0 V=v(vdd)/2
-
-* ramp cell for this sample's LSB, loaded by a second comparator
+* comparator on the ramp, whose reset level is moved about the reference
+* load for the trip point and then released for this sample's LSB
+Vsweep outn_moved outn 0
 Vreset reset 0 PWL(0 {vdd} 2u {vdd} 2.01u 0)
 Vreset_b reset_b 0 PWL(0 0 2u 0 2.01u {vdd})
-Xramp ramp_free outn iramp reset reset_b off vdd 0 ramp
-Xload ramp_free outp cmp_free icmp vdd 0 comparator
+Xramp ramp outn_moved iramp reset reset_b off vdd 0 ramp
+Xcmp ramp outp cmp icmp vdd 0 comparator
+Bhalf half 0 V=v(vdd)/2
 
 .control
 * trip point of the comparator against the summing load, by bisection.
@@ -49,9 +47,10 @@ set offset = "$&offset_mv"
 print offset_mv
 
 * LSB: the ramp's rise in one clock period
+alter vsweep dc = 0
 tran 20n 14u
-meas tran ramp_early find v(ramp_free) at=4u
-meas tran ramp_late find v(ramp_free) at=12u
+meas tran ramp_early find v(ramp) at=4u
+meas tran ramp_late find v(ramp) at=12u
 let lsb_mv = (ramp_late - ramp_early)/8*1000
 let offset_lsb = $offset/lsb_mv
 print lsb_mv offset_lsb

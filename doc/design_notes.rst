@@ -112,3 +112,12 @@ threshold second stage and the pair's wells on the tail, the comparator
 tripped 4.5 us after the crossing. A small lvt second-stage device and wells
 on vdd bring that to 1.3 to 2.1 us over the corners, which is what 70 nA of
 tail current can move on the first stage's output node.
+
+Offset bench loaded the comparator's bias twice
+-----------------------------------------------
+
+The first offset bench measured the LSB on a second ramp cell loaded by a
+second comparator, and both comparators hung on the one icmp pin, so each ran
+at half its current. The bench now uses one ramp and one comparator. The
+ramp's reset level is moved about outn for the trip point and then released
+for the LSB of the same sample.

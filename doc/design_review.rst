@@ -76,8 +76,8 @@ means ``signoff run signoff/akasha_column.toml``, which runs
      - All pairs and the comparator input in pfet_01v8_lvt. vcm_w from a
        pfet_01v8 diode hung from vdd, and vcm_a from an lvt diode in its own
        well below it (0.15 V at ss_cold, 0.42 V at tt).
-     - Column bench at ss_cold. The crossing runs outside CI (slow and cold,
-       fast and hot at low supply) are not done yet (listed).
+     - Column bench at ss_cold, and the crossing runs outside CI (fast and
+       hot at 1.71 V, passives against transistors) in doc/crossing_runs.rst.
    * - R7
      - pre opens and the read gates close on the same edge, so driver skew
        pulls part of an operand to common mode.

@@ -43,8 +43,8 @@ and C).
 | Span between full-scale conversions (function_corners) | 18 to 30 codes | 23 | 28 | 19 | met, schematic |
 | Worst kernel error (kernels_typical) | 1.5 LSB at tt | 0.33 | | | met, schematic |
 | Worst kernel error (kernels_corners) | 2.5 LSB, extracted core | 0.33 | 0.48 | 1.18 | met on the schematic, core not drawn |
-| Output offset sigma, 30 samples (offset_sigma) | 3 LSB | 1.52 | | | met, schematic |
-| Output offset sigma, stretch | 1.5 LSB | 1.52 | | | missed, schematic |
+| Output offset sigma, 30 samples (offset_sigma) | 3 LSB | 1.55 | | | met, schematic |
+| Output offset sigma, stretch | 1.5 LSB | 1.55 | | | missed, schematic |
 | Largest two-tone spur (intermod) | -25 dBc | -41.4 to -39.2 over the corners | | | met, schematic |
 | Droop over 100 us at 70 C (droop) | 2 mV | 0.024 to 0.081 over the corners | | | met, schematic |
 | Analog power at 10,000 results/s (analog_power) | 4 uW | 0.99 | | | met, schematic |
@@ -63,7 +63,9 @@ Codes of the six conversions in the same run:
 
 Kernel errors are taken after the specification's two-point correction, from
 the zero and positive full-scale conversions of the same run. What is not met
-or not built yet is listed in `signoff/pending`, which CI prints.
+or not built yet is listed in `signoff/pending`, which CI prints. Runs at the
+crossings of the ranges (fast and hot at 1.71 V, passives against transistors)
+are made with `make crossings` and recorded in `doc/crossing_runs.rst`.
 
 ## Getting started
 
@@ -133,4 +135,4 @@ window and +15 if it is low, both with overflow set.
 | akasha | measurement code: raw-file reader, code decoder, two-tone spectrum, operand table |
 | tests | pytest cases, with the inputs they use in tests/cases |
 | signoff | sign-off configuration, the locked limits and the pending list |
-| doc | design review table and design notes |
+| doc | design review table, design notes and crossing runs |
