@@ -6,7 +6,27 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
+SOURCES = ROOT / "tests" / "cases"
+CASES = ROOT / "build" / "test_cases"
+
+
+def write_cases():
+    """Write every raw-file case into CASES, from its generator or deck."""
+    from tests.make_cases import main
+
+    CASES.mkdir(parents=True, exist_ok=True)
+    main(["--into", str(CASES)])
+
+    # Run the deck that makes ngspice write a binary and an ascii file
+    deck = CASES / "rc_raw.cir"
+    deck.write_bytes((SOURCES / "rc_raw.cir").read_bytes())
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=CASES,
+                          capture_output=True, text=True, timeout=120)
+    if done.returncode != 0:
+        raise RuntimeError(f"ngspice failed on {deck}:\n{done.stdout}{done.stderr}")
+    for name in ("rc_binary.raw", "rc_ascii.raw"):
+        if not (CASES / name).is_file():
+            raise RuntimeError(f"ngspice wrote no {name} from {deck}")
 
 
 def run_tool(module, *arguments):

@@ -7,7 +7,7 @@ import numpy as np
 
 from akasha.rawfile import write_raw
 
-CASES = Path(__file__).resolve().parent / "cases"
+CASES = Path(__file__).resolve().parents[1] / "build" / "test_cases"
 COMMAND = "python3 -m tests.make_cases"
 START = 2e-6
 FRAME = 100e-6

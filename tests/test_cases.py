@@ -1,18 +1,18 @@
-# Committed case tests
+# Generated case tests
 
 from tests.helpers import CASES
 from tests.make_cases import COMMAND, main
 
 
-def test_cases_match_their_generator(tmp_path):
+def test_generator_is_repeatable(tmp_path):
     main(["--into", str(tmp_path)])
     written = sorted(path.name for path in tmp_path.iterdir())
     assert written
     for name in written:
-        committed = (CASES / name).read_bytes()
-        assert committed.startswith(b"Title: ")
-        assert COMMAND.encode() in committed.split(b"\n", 1)[0]
-        assert committed == (tmp_path / name).read_bytes(), name
+        again = (CASES / name).read_bytes()
+        assert again.startswith(b"Title: ")
+        assert COMMAND.encode() in again.split(b"\n", 1)[0]
+        assert again == (tmp_path / name).read_bytes(), name
 
 
 def test_ngspice_cases_name_their_deck():

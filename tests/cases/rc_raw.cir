@@ -1,5 +1,5 @@
-RC raw file case, written by ngspice -b rc_raw.cir in tests/cases
-* Run again with ngspice -b rc_raw.cir from this folder to rewrite both files
+RC raw file case, written by ngspice -b rc_raw.cir
+* The test session copies this deck into build/test_cases and runs it there
 
 V1 a 0 PULSE(0 1 1u 10n 10n 5u 20u)
 R1 a b 1k

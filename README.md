@@ -133,6 +133,6 @@ window and +15 if it is low, both with overflow set.
 | rtl | conversion control, its d_cosim wrapper and bridges |
 | benches | ngspice decks of the specification's rows, and the generated operand stimulus |
 | akasha | measurement code: raw-file reader, code decoder, two-tone spectrum, operand table |
-| tests | pytest cases, with the inputs they use in tests/cases |
+| tests | pytest cases, and in tests/cases the inputs of the raw-file cases, which each test session writes into build/test_cases |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | doc | design review table, design notes and crossing runs |
