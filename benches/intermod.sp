@@ -20,9 +20,8 @@ Xl outp outn 0 load
 Cwp outp 0 15f
 Cwn outn 0 15f
 
-* next stage: the comparator on the summing load
-Vref ramp outn 0
-Xcmp ramp outp cmp icmp vdd 0 comparator
+* next stage: the comparator on the summing load, its ramp input held at outn
+Xcmp outn outp cmp icmp vdd 0 comparator
 
 .control
 tran 0.1u 500u 0 0.1u

@@ -14,7 +14,8 @@ Xcore vcm_a vcm_a vcm_a vcm_a vcm_w vcm_w vcm_w vcm_w vcm_a vcm_w outp outn vbp 
 + on off on off on off on off on off vdd 0 core
 
 * comparator on the ramp, whose reset level is moved about the reference
-* load for the trip point and then released for this sample's LSB
+* load for the trip point and then released for this sample's LSB. Vsweep is
+* the bench's test source, and it is set to 0 V for the LSB.
 Vsweep outn_moved outn 0
 Vreset reset 0 PWL(0 {vdd} 2u {vdd} 2.01u 0)
 Vreset_b reset_b 0 PWL(0 0 2u 0 2.01u {vdd})

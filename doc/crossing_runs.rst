@@ -1,9 +1,9 @@
 Crossing runs
 =============
 
-Each bench of a row was run once outside CI at the crossings that the
-specification's ranges allow, with ``make crossings`` on 2026-12-21, on the
-schematic. Slow and cold is the ss_cold corner of every CI run. Fast and hot
+The column, intermod and droop benches were run once outside CI at the
+crossings that the specification's ranges allow, with the two commands of
+``make crossings`` on 2026-12-21, on the schematic. Slow and cold is the ss_cold corner of every CI run. Fast and hot
 at low supply is ff_hot with vdd set to 1.71 V. Passives against transistors
 are two corners of ``signoff/crossings/crossings.toml``: ss transistors at
 1.71 V and 0 C with low resistors and capacitors (ss_cold_caplow), and ff

@@ -12,8 +12,9 @@ The first bias cell hung an lvt diode below the pfet_01v8 diode that sets
 vcm_w, with its well on vdd. At ss, 1.71 V and 0 C the body effect raised the
 diode's drop to 0.73 V, and vcm_a fell to 0.02 V, so an operand 50 mV below it
 would have been negative. The lvt diode now sits in its own well tied to its
-source, and is wider (2/2). vcm_a is 0.15 V at ss_cold, 0.42 V at tt and
-0.80 V at ff_hot in an operating point of the bias and four multipliers.
+source, and is wider (2/2). In the column bench vcm_a is now 0.15 V at
+ss_cold and 0.42 V at tt. At 70 C the droop bench gives 0.58 V at tt and
+0.75 V at ff_hot.
 
 Precharge kick on the common modes
 ----------------------------------
@@ -21,8 +22,9 @@ Precharge kick on the common modes
 The precharge gates dump the charge of every read node into vcm_a and vcm_w at
 the start of a frame. With 12 nA in the common-mode diodes the kick took about
 20 us to settle, which is most of the settle and count phases, and it moved
-a_ref against the stored operands. The diode stack now carries 40 nA, and the
-kick settles before the count window opens.
+a_ref against the stored operands. The diode stack now carries 40 nA. In the
+column bench at ss_cold the kick of a full-scale frame is then within 0.2 mV
+of the settled vcm_a when the count window opens.
 
 Operating point above the supply in the column bench
 ----------------------------------------------------
