@@ -5,11 +5,11 @@ COSIM_WORK := $(COSIM_DIR)/work
 COSIM_LIB := $(COSIM_DIR)/column_ctrl.so
 COSIM_SOURCES := rtl/column_ctrl.sv rtl/column_ctrl_cosim.sv
 
-.PHONY: all cosim stimulus column crossings test pytest signoff clean
+.PHONY: all cosim stimulus column crossings powerup test pytest signoff clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-all: cosim
+all: cosim layout
 
 cosim: $(COSIM_LIB)
 
@@ -28,7 +28,7 @@ $(COSIM_LIB): $(COSIM_SOURCES)
 
 # Regenerate the operand stimulus of the column bench
 stimulus:
-	python3 -m akasha.kernels stimulus --start 102e-6 > benches/column_stimulus.spice
+	python3 -m akasha.kernels stimulus --start 62e-6 > benches/column_stimulus.spice
 
 # Run the whole column at typical and print its codes
 column: cosim
@@ -41,13 +41,18 @@ crossings: cosim
 	-signoff sim signoff/akasha_column.toml column intermod droop --corner ff_hot --at vdd=1.71
 	-signoff sim signoff/crossings/crossings.toml column intermod droop --corner ss_cold_caplow,ff_hot_caphigh
 
+# Ramp supply and reference from zero at ss_cold, outside CI, and print the
+# trim of calibrations started every 30 us from 10 to 777 us after power-up
+powerup: cosim
+	signoff sim signoff/crossings/crossings.toml powerup --corner ss_cold --at hold_us=10,40,70
+
 # Run every test: pytest, then the sign-off of each configuration
 test: pytest signoff
 
 pytest:
 	python3 -m pytest -q
 
-signoff: cosim
+signoff: cosim layout
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^$$'
 	@for config in $(CONFIGS); do \
@@ -57,3 +62,6 @@ signoff: cosim
 
 clean:
 	rm -rf build
+
+# Core layout and its picture
+include layout/layout.mk

@@ -12,10 +12,14 @@ from akasha.kernels import DEFAULT_FRAME, DEFAULT_START, KERNELS, kernel
 from akasha.rawfile import RawFileError, read_raw
 
 BIT_VECTORS = tuple(f"v(code{k})" for k in range(5))
+TRIM_VECTORS = tuple(f"v(trim{k})" for k in range(5))
 VALID = "v(valid)"
 OVERFLOW = "v(overflow)"
 SUPPLY = "v(vdd)"
 KERNEL_TESTS = ("sobel", "laplacian", "steered")
+# Share of frame 0 at which the calibration code and trim are read, after
+# the latest result phase and before the next frame
+CALIBRATION_READ = 0.98
 
 
 class DecodeError(Exception):
@@ -28,6 +32,13 @@ class Conversion:
     code: int
     overflow: bool
     time: float
+
+
+@dataclass
+class Calibration:
+    code: int
+    overflow: bool
+    trim: int
 
 
 def _crossing(time, margin, index):
@@ -56,10 +67,22 @@ def find_pulses(time, level, threshold):
     return pulses
 
 
+def _bit(vectors, name, time, threshold):
+    limit = np.interp(time, vectors["time"], threshold)
+    return bool(np.interp(time, vectors["time"], vectors[name]) > limit)
+
+
+def _word(vectors, names, time, threshold):
+    # Read a two's complement word, least significant line first
+    bits = [_bit(vectors, name, time, threshold) for name in names]
+    value = sum(int(bit) << k for k, bit in enumerate(bits[:-1]))
+    return value - (int(bits[-1]) << (len(bits) - 1))
+
+
 def decode(vectors, start=DEFAULT_START, frame=DEFAULT_FRAME, vdd=None,
            report=say):
-    """Return one Conversion per kernel, in table order."""
-    needed = [*BIT_VECTORS, VALID, OVERFLOW]
+    """Return the Calibration of frame 0 and one Conversion per kernel."""
+    needed = [*BIT_VECTORS, *TRIM_VECTORS, VALID, OVERFLOW]
     if vdd is None:
         needed.append(SUPPLY)
     missing = [name for name in ["time", *needed] if name not in vectors]
@@ -83,6 +106,22 @@ def decode(vectors, start=DEFAULT_START, frame=DEFAULT_FRAME, vdd=None,
         number = math.floor((middle - start) / frame)
         by_frame.setdefault(number, []).append((middle, complete))
 
+    # Read the calibration frame, which must raise no valid pulse
+    if by_frame.get(0):
+        raise DecodeError(
+            f"calibration frame holds {len(by_frame[0])} valid pulses, "
+            "none is allowed")
+    late = start + CALIBRATION_READ * frame
+    if late > time[-1]:
+        raise DecodeError("record ends inside the calibration frame")
+    calibration = Calibration(
+        _word(vectors, BIT_VECTORS, late, threshold),
+        _bit(vectors, OVERFLOW, late, threshold),
+        _word(vectors, TRIM_VECTORS, late, threshold))
+    report(f"calibration frame reads {calibration.code}"
+           + (" with overflow" if calibration.overflow else "")
+           + f", trim {calibration.trim}")
+
     # Read one result per conversion frame
     conversions = []
     for index, entry in enumerate(KERNELS):
@@ -97,23 +136,22 @@ def decode(vectors, start=DEFAULT_START, frame=DEFAULT_FRAME, vdd=None,
             raise DecodeError(
                 f"valid pulse of frame {number} ({entry.name}) is cut off "
                 "by the record edge")
-        limit = np.interp(middle, time, threshold)
-        bits = [np.interp(middle, time, vectors[name]) > limit
-                for name in (*BIT_VECTORS, OVERFLOW)]
-        code = sum(int(bit) << k for k, bit in enumerate(bits[:4]))
-        code -= 16 * int(bits[4])
-        overflow = bool(bits[5])
+        code = _word(vectors, BIT_VECTORS, middle, threshold)
+        overflow = _bit(vectors, OVERFLOW, middle, threshold)
         conversions.append(Conversion(entry.name, code, overflow, middle))
         report(f"frame {number} at {middle * 1e6:.3f} us: {entry.name} reads "
                f"{code}" + (" with overflow" if overflow else ""))
-    return conversions
+    return calibration, conversions
 
 
-def figures(conversions):
+def figures(calibration, conversions):
     """Return ([(name, value)], [reason]) for the column conversion figures."""
     codes = {item.name: float(item.code) for item in conversions}
     overflow = {item.name: item.overflow for item in conversions}
-    results = [(f"code_{name}", codes[name]) for name in codes]
+    results = [("cal_code", float(calibration.code)),
+               ("cal_overflow", float(calibration.overflow)),
+               ("trim_code", float(calibration.trim))]
+    results += [(f"code_{name}", codes[name]) for name in codes]
     results += [(f"overflow_{name}", float(overflow[name]))
                 for name in overflow]
     reasons = []
@@ -184,13 +222,13 @@ def main(argv=None):
     try:
         say(f"reading {arguments.rawfile}")
         vectors = read_raw(arguments.rawfile)
-        conversions = decode(vectors, arguments.start, arguments.frame,
-                             arguments.vdd)
+        calibration, conversions = decode(vectors, arguments.start,
+                                          arguments.frame, arguments.vdd)
     except (RawFileError, DecodeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    results, reasons = figures(conversions)
+    results, reasons = figures(calibration, conversions)
     for name, value in results:
         print_figure(name, value)
     for reason in reasons:

@@ -29,6 +29,9 @@ KERNELS = (
     Kernel("sobel", (-1, 0, -1, 0), (0.9, -0.2, 0.8, 0.1)),
     Kernel("laplacian", (1, -1, 0, 0), (0.8, -0.6, 0.3, -0.4)),
     Kernel("steered", (0.5, 0.866, -0.5, -0.866), (0.6, 0.9, -0.7, -0.5)),
+    # 10% past negative full scale, near code -15 at ss_cold, so that a
+    # short undershoot below the summing load is exercised
+    Kernel("overrange", (-1.1, -1.1, -1.1, -1.1), (1, 1, 1, 1)),
 )
 NAMES = tuple(kernel.name for kernel in KERNELS)
 

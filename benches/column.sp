@@ -1,4 +1,4 @@
-* Whole column, six conversions through both memory sets
+* Whole column, calibration and seven conversions through both memory sets
 .include $ROOT/cells/core.spice
 .include $ROOT/cells/column.spice
 .include $ROOT/rtl/column_logic.spice
@@ -12,13 +12,16 @@ Iref vdd iref 100n
 Vclk clk_src 0 PULSE(0 {vdd} 0.5u 5n 5n 495n 1u)
 Rclk clk_src clk_pin 1k
 Xclk clk_pin 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_1
-Vrst rst_src 0 PWL(0 0 2u 0 2.005u {vdd})
+* rst_n is held for 62 us. At the operating point the control's outputs are
+* all low, so the ramp sits near vdd, and the ramp's nA mirrors take about
+* 60 us to recover once reset pulls it to outn.
+Vrst rst_src 0 PWL(0 0 62u 0 62.005u {vdd})
 Rrst rst_src rst_pin 1k
 Xrst rst_pin 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_1
 
 * operand writer: offset about each common mode, switched on after power-up.
-* Frame 0 writes zero into set A and its conversion is not used, so that the
-* memory and the bias have left their power-up state before the first one.
+* Frame 0 is the calibration frame, which writes the zero conversion into
+* set A, and frames 1 to 7 convert the seven sets.
 Ven en 0 PWL(0 0 1u 1)
 Ba0 a_drv0 0 V=v(en)*(v(vcm_a)+v(a_src0))
 Ba1 a_drv1 0 V=v(en)*(v(vcm_a)+v(a_src1))
@@ -41,19 +44,21 @@ Rw3 w_drv3 w_in3 10k
 Xcol iref a_in0 a_in1 a_in2 a_in3 w_in0 w_in1 w_in2 w_in3 vcm_a vcm_w
 + wr_a wr_b rd_a rd_b pre ramp_rst ramp_dn cmp vdd 0 column
 Xlogic clk rst_n cmp wr_a wr_b rd_a rd_b pre ramp_rst ramp_dn
-+ code0 code1 code2 code3 code4 valid overflow load column_logic
++ code0 code1 code2 code3 code4 valid overflow load trim0 trim1 trim2 trim3 trim4 column_logic
 
 .control
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(valid) v(overflow) v(vdd) i(vdd)
++ v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
 + v(xcol.outp) v(xcol.outn) v(xcol.ramp) v(cmp) v(vcm_a) v(vcm_w)
-tran 20n 770u 0 50n
+tran 20n 860u 0 50n
 
 * analog power over five whole frames
 let supply_power = -v(vdd)*i(vdd)
-meas tran supply_energy integ supply_power from=202u to=702u
+meas tran supply_energy integ supply_power from=162u to=662u
 let analog_power_uw = supply_energy/500e-6*1e6
 print analog_power_uw
 write column.raw v(code0) v(code1) v(code2) v(code3) v(code4) v(valid) v(overflow) v(vdd)
++ v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
 + v(xcol.outp) v(xcol.outn) v(xcol.ramp) v(cmp)
 .endc
 .end

@@ -1,4 +1,7 @@
 * Droop of a stored operand
+.include $ROOT/cells/amem.spice
+.include $ROOT/cells/gilbert.spice
+.include $ROOT/cells/load.spice
 
 * ngspice's default gmin of 1e-12 puts about 1 pA/V across every junction,
 * more than the real leakage, so it is lowered here.

@@ -1,4 +1,6 @@
 * Two-tone intermodulation of one multiplier
+.include $ROOT/cells/gilbert.spice
+.include $ROOT/cells/load.spice
 
 * supply and reference
 Vdd vdd 0 {vdd}

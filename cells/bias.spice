@@ -2,7 +2,26 @@
 .subckt bias iref vbp vbc vcm_a vcm_w icmp iramp vdd vss
 
 * reference stack, 100 nA from the bench
-XMr vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The diode is a 4 by 4 array of L = 2 units, the channel of the branch
+* sinks, so their ratios hold at every corner while its threshold mismatch
+* falls to about a quarter for the ramp's LSB. A stack of units conducts a
+* little more than one unit, so the units are 1.86 wide rather than 2.
+XMr11 r11 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.86 l=2 ad=0.539 as=0.539 pd=4.3 ps=4.3
+XMr12 r12 vbn r11 vss sky130_fd_pr__nfet_01v8 w=1.86 l=2 ad=0.539 as=0.539 pd=4.3 ps=4.3
+XMr13 r13 vbn r12 vss sky130_fd_pr__nfet_01v8 w=1.86 l=2 ad=0.539 as=0.539 pd=4.3 ps=4.3
+XMr14 vbn vbn r13 vss sky130_fd_pr__nfet_01v8 w=1.86 l=2 ad=0.539 as=0.539 pd=4.3 ps=4.3
+XMr21 r21 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.86 l=2 ad=0.539 as=0.539 pd=4.3 ps=4.3
+XMr22 r22 vbn r21 vss sky130_fd_pr__nfet_01v8 w=1.86 l=2 ad=0.539 as=0.539 pd=4.3 ps=4.3
+XMr23 r23 vbn r22 vss sky130_fd_pr__nfet_01v8 w=1.86 l=2 ad=0.539 as=0.539 pd=4.3 ps=4.3
+XMr24 vbn vbn r23 vss sky130_fd_pr__nfet_01v8 w=1.86 l=2 ad=0.539 as=0.539 pd=4.3 ps=4.3
+XMr31 r31 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.86 l=2 ad=0.539 as=0.539 pd=4.3 ps=4.3
+XMr32 r32 vbn r31 vss sky130_fd_pr__nfet_01v8 w=1.86 l=2 ad=0.539 as=0.539 pd=4.3 ps=4.3
+XMr33 r33 vbn r32 vss sky130_fd_pr__nfet_01v8 w=1.86 l=2 ad=0.539 as=0.539 pd=4.3 ps=4.3
+XMr34 vbn vbn r33 vss sky130_fd_pr__nfet_01v8 w=1.86 l=2 ad=0.539 as=0.539 pd=4.3 ps=4.3
+XMr41 r41 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.86 l=2 ad=0.539 as=0.539 pd=4.3 ps=4.3
+XMr42 r42 vbn r41 vss sky130_fd_pr__nfet_01v8 w=1.86 l=2 ad=0.539 as=0.539 pd=4.3 ps=4.3
+XMr43 r43 vbn r42 vss sky130_fd_pr__nfet_01v8 w=1.86 l=2 ad=0.539 as=0.539 pd=4.3 ps=4.3
+XMr44 vbn vbn r43 vss sky130_fd_pr__nfet_01v8 w=1.86 l=2 ad=0.539 as=0.539 pd=4.3 ps=4.3
 XMrc iref iref vbn vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * tail master sink, 50 nA, cascoded
@@ -30,9 +49,11 @@ XMs3 vcm_a vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58
 XMs4 s4 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMs4c icmp iref s4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* ramp reference, about 3 nA, two long devices in series
-XMs5 s5 vbn s6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=14 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMs6 s6 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=14 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* ramp reference, 6 nA, three long units in series for matching, their
+* width trimmed to hold the LSB at tt
+XMs5 s5 vbn s6 vss sky130_fd_pr__nfet_01v8 w=1.88 l=20 ad=0.545 as=0.545 pd=4.34 ps=4.34
+XMs6 s6 vbn s7 vss sky130_fd_pr__nfet_01v8 w=1.88 l=20 ad=0.545 as=0.545 pd=4.34 ps=4.34
+XMs7 s7 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.88 l=20 ad=0.545 as=0.545 pd=4.34 ps=4.34
 XMs5c iramp iref s5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * decoupling

@@ -23,15 +23,4 @@ Xg3 a3 vcm_a w3 vcm_w outp outn vbp vbc vdd gilbert
 * summing loads
 Xl outp outn vss load
 
-* estimated wire loads
-Cwp outp vss 15f
-Cwn outn vss 15f
-Cwa0 a0 vss 5f
-Cwa1 a1 vss 5f
-Cwa2 a2 vss 5f
-Cwa3 a3 vss 5f
-Cww0 w0 vss 5f
-Cww1 w1 vss 5f
-Cww2 w2 vss 5f
-Cww3 w3 vss 5f
 .ends core

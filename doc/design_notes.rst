@@ -123,3 +123,169 @@ second comparator, and both comparators hung on the one icmp pin, so each ran
 at half its current. The bench now uses one ramp and one comparator. The
 ramp's reset level is moved about outn for the trip point and then released
 for the LSB of the same sample.
+
+Zero code spread by mismatch
+----------------------------
+
+With mismatch the first cut's zero conversion spread from -7 to +5 over 8
+samples at tt and from -8 to +6 at ss_cold (whole column, schematic), and
+about half of the samples clipped a full-scale conversion. The offset bench
+read only 1.55 LSB because it holds the core and the comparator, while most of
+the spread came from the ramp's down step, whose sink-to-source ratio rested
+on single 0.42/8 mirrors at about 3 nA. The first frame after reset is now a
+calibration frame that converts with every read node held at its common mode,
+and every later frame shifts its count window and its result by the measured
+code (trim). With the first-cut ramp, ``signoff sim
+signoff/akasha_column.toml column`` on the schematic core then gave a
+calibration code from -4 to +7 at tt and from -5 to +7 at ss_cold over 5
+samples, and the zero conversion read -1 or 0 in every sample.
+
+Full scale clipped at ss_cold after calibration
+-----------------------------------------------
+
+This is the first recorded attempt at function_mismatch and kernels_mismatch.
+With the calibration frame and the first-cut ramp, the 5 samples at ss_cold
+(same run as above, schematic) gave spans of 26, 31, 26, 26 and none, because
+one sample read its positive full scale as +15 with overflow and another
+reached a 31-code span. The zero was centred, so what remained was the LSB's
+own spread. The ramp current comes from the 100 nA reference through small
+mirrors, and the offset bench shows lsb_mv from 1.00 to 1.52 mV over 30
+samples at tt (sigma 8%, first-cut ramp and bias). The full scale of the loads
+does not follow that current, because in weak inversion it is set by ratios
+and nUT. The ramp's mirror chain is now built from repeated large units (next
+notes).
+
+Codes near -16 lost after the window shift
+------------------------------------------
+
+With a 16-period fall, a column whose calibration code is negative opens its
+window earlier, before the comparator has fallen, because the comparator
+falls about 3 us after the ramp passes below the summing load. The ramp now
+falls 26 periods (phases 10 to 35) and the window opens at phase 49, so the
+lowest code sees a low pulse of several microseconds for a trim down to about
+-9. The overrange conversion of the column bench (operands 10% past negative
+full scale) reads -15 without overflow at ss_cold on matched devices, and
+-16 without overflow in one of the 5 mismatch samples there.
+
+Ramp fall and LSB spread by mismatch
+------------------------------------
+
+The ramp bench (``signoff sim signoff/akasha_column.toml ramp --samples 30``,
+schematic) gave the first-cut ramp a sigma of 0.22 LSB at tt and 0.24 LSB at
+ss_cold for its fall per down period, and an LSB spread (sigma over mean of
+lsb_mv) of 9.4% and 10.0%. Every mirror of the ramp was a single 0.42/8 device
+near 3 nA, where about 3 mV of threshold mismatch moves a current by 5 to 7%,
+and the 2/2 reference diode of the bias added about 4.5% to the LSB on its own.
+The ramp's currents are now counts of repeated units, 4/20 for the pfets and
+2/20 for the nfets. The source is steered away during the fall as well as
+during reset, so the sink matches one source rather than two and a ratio error
+eps moves each down period by eps instead of 2 eps. The reference diode is a
+4 by 4 array of L = 2 units, and the ramp reference is three long units in
+series that carry 6 nA into a two-unit pfet diode. The same bench now gives a
+fall sigma of 0.020 LSB at tt and 0.022 LSB at ss_cold, and an LSB spread of
+2.0% and 2.1%.
+
+Sink drain kicking the sink gate
+--------------------------------
+
+With the large units in place and the sink's drain left to fall to ground
+between falls, the ramp bench gave a fall of 1.13 LSB a period at tt, 1.11 at
+ss_cold and 1.16 at ff_hot (schematic, no mismatch), and a depth of 34.7 LSB
+after 26 periods at tt. At the start of each fall the drain rose from 0 V to
+the ramp through the gate-drain capacitance of units in triode, which lifted
+the sink gate by about 25 mV, and the gate took about 10 us to recover. The
+sink now parks on a follower from the ramp reference between falls, at 0.2 to
+0.6 V over the corners, so the units stay in saturation. Parking it on vdd
+through an nfet also fixed the fall, but the drain then discharged into the
+ramp as each fall began, and the depth after 26 periods dropped to 24.6 LSB at
+tt. With the follower the depth is 25.9 LSB at tt, 26.4 at ss_cold and 25.3 at
+ff_hot, against 27.4, 27.6 and 27.3 for the first cut, so the zero conversion
+before calibration moves down by 1 to 2 codes.
+
+Bias branches moved by the larger reference diode
+-------------------------------------------------
+
+A 4 by 4 array of the old 2/2 reference units lowered every branch current at
+the ramp bench's operating point (schematic) by 7.0% at tt, 5.3% at ss_cold
+and 9.4% at ff_hot, because a series stack of short units conducts more than
+one unit of the same W/L. The units are now 1.86 wide. The tails, the cascode
+gate branch, the common-mode sink and the comparator reference are then 0.4%
+above the first cut at tt, 2.6% above at ss_cold and 2.6% below at ff_hot.
+
+LSB high with the long ramp reference
+-------------------------------------
+
+With 2/20 units in the ramp reference the LSB at tt was 1.34 mV, 6% above the
+first cut's 1.26 mV (ramp bench, schematic), which would have narrowed the span
+at tt by more than a code. The units are now 1.88 wide, which gives 1.244 mV.
+Unlike the first cut's 0.42 wide mirrors, the long units hold the ramp current
+nearly level over the corners, and the LSB is 1.216 mV at ss_cold and 1.242 mV
+at ff_hot, against 1.077 and 1.435 mV before. The span between the full-scale
+conversions should therefore come down by about 11% at ss_cold and rise by
+about 16% at ff_hot.
+
+Calibration frame disturbed by the bench's operating point
+----------------------------------------------------------
+
+With the matched ramp, the first whole-column run (``signoff run
+signoff/akasha_column.toml``, extracted core) read the zero conversion as -1
+at tt and ss_cold and -2 at ff_hot after calibration, in every sample. The
+ramp fell 33.9 mV in the calibration frame and 32.6 mV in every later frame at
+tt (35.0 and 32.0 mV at ff_hot). At the operating point the control's outputs
+are all low, so the ramp is not held and sits near vdd with the source in
+triode. When reset then pulls the ramp to outn, the ramp's reference diode
+(iramp) starts 4.5 mV low at ff_hot and recovers over about 60 us, so the
+first fall is deeper. The ramp bench, whose controls start in their reset
+state, shows two falls 100 us apart within 0.01 mV of each other. The column
+bench now holds rst_n for 62 us, and the zero conversion reads 0 at every
+corner and in every sample. The same recovery after a real power-up is
+measured by ``make powerup`` (see the crossing runs).
+
+Wire loads of the drawn core
+----------------------------
+
+The estimated loads of the schematic were 15 fF on outp and outn and 5 fF on
+each read node. Extraction of the drawn core gives 40.1 fF on outp, 35.1 fF on
+outn, 12.2 fF on each activation read node and 8.5 fF on each weight read
+node, where the multipliers' local outp lines add the 5 fF difference. The
+estimates are gone from ``cells/core.spice``. With the first-cut ramp the
+column's six codes at tt were the same on the schematic and on the extracted
+core (``signoff sim signoff/akasha_column.toml column --corner tt``).
+
+Load pair split for a common-centroid layout
+--------------------------------------------
+
+A common-centroid load needs each diode in two halves, so the 10/8 devices are
+now two 5/8 devices a side, drawn dummy, outp, outn, outn, outp, dummy. The
+narrower halves lower the diode voltage by 2.8 mV at tt (3.4 mV at ss_cold,
+2.2 mV at ff_hot, operating point of the core bench). Both loads move
+together, so the conversion does not see it.
+
+Control lines coupling onto the storage nodes
+---------------------------------------------
+
+The first drawn memory cell routed the pfet gate lines of read A and write B
+on metal2 across the rise to the storage nodes, and extraction gave 0.47 fF
+from read_a_b onto sa and 0.48 fF from write_b_b onto sb. A full 1.8 V edge
+then moves a stored operand by about 1.6 mV, 3% of a full-scale operand,
+which the calibration does not see. The two lines now drop on metal1 beside
+their own devices, and no control line couples more than 0.044 fF onto a
+storage node (extracted core).
+
+Kernel error with mismatch near its limit
+-----------------------------------------
+
+kernels_mismatch is met, but its worst sample at ss_cold reads the steered
+kernel at 8 against an ideal of 5.59 (2.41 LSB against 2.5), while the same
+sample's full-scale conversion is the nominal one. An error that moves one
+kernel and not the full-scale conversion comes from the offsets of the
+multipliers' pairs, weighted by the other operand. By the threshold mismatch
+of the lvt devices (about 11 mV um), the 2/2 weight pairs give about 8 mV of
+pair offset (16% of a full-scale weight), which puts roughly 0.65 LSB of
+sigma on the steered kernel at ss_cold, against about 0.33 LSB from the 4/4
+activation pairs. This is an estimate, not a run. A 4/4 weight pair would
+halve that term, but its gate capacitance would lower the memory's read gain
+by about 8% and take the typical span below 22 codes, so it needs larger
+storage capacitors as well. At the crossings ff_hot at 1.71 V and
+ff_hot_caphigh (``make crossings``) the same sample reads 2.88 and 2.95 LSB,
+over the limit, which is listed in signoff/pending.

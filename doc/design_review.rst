@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it,
 working concrete cases by hand (R1 to R11). A second reading of the plan and
 the specification found two more cases (S1 and S2), which were checked here by
-simulation. Each row gives the failing case, its severity, the fix as built
+simulation. The first cut was then run with mismatch, and the amended plan
+(zero calibration and matching) was read once more, which gave R12 to R16. Each row gives the failing case, its severity, the fix as built
 (or the reason for none) and the test or run that covers it. "Column bench"
 means ``signoff run signoff/akasha_column.toml``, which runs
 ``benches/column.sp`` at tt, ss_cold and ff_hot on the schematic.
@@ -23,11 +24,12 @@ means ``signoff run signoff/akasha_column.toml``, which runs
        full-scale input, and a step from a supply-scaled capacitor pushes
        positive full scale past count 31 at ss_cold.
      - serious
-     - The ramp falls for exactly 16 clock periods, sunk by two copies of the
-       diode that also sets its rising current, so the step is 16 LSB at
-       every corner. The window opens three periods after the ramp turns,
-       which takes up the comparator's delay, so zero reads code 0 at all
-       three corners.
+     - The ramp falls for a fixed number of clock periods (now 26, see
+       R14), sunk by twice the unit that sets its rising current, so the
+       step is a fixed number of LSB at every corner. The window opens 13
+       periods after the ramp turns, which takes up the extra fall and the
+       comparator's delay, and the calibration frame (R13) puts zero at
+       code 0.
      - Column bench at every corner: both full-scale codes without overflow
        (function_corners).
    * - R2
@@ -115,12 +117,9 @@ means ``signoff run signoff/akasha_column.toml``, which runs
        span at ss_cold, a column with +3 LSB of offset clips at full scale,
        while every row still passes on matched devices.
      - serious
-     - Held for the plan. The zero conversion now sits at code 0 at every
-       corner, which leaves 1 to 2 codes at each end at ss_cold, against an
-       offset sigma of about 1.5 LSB. The static trim of the down phase and a
-       mismatch run at ss_cold that requires both full-scale conversions
-       without overflow are not built yet.
-     - Listed in signoff/pending (ramp_trim).
+     - Superseded by the zero calibration of R12 and R13, which takes out
+       the column's offset in the first frame after reset.
+     - function_mismatch and kernels_mismatch (5 samples at ss_cold).
    * - S2
      - The plan's correction fits separate gains for the two signs, which
        hides a gain difference that the specification's two-point
@@ -133,3 +132,50 @@ means ``signoff run signoff/akasha_column.toml``, which runs
        in the worst case. The simulated errors stay below that because the
        quantisation of the three conversions rarely adds up.
      - Column bench (kernels_typical, kernels_corners).
+   * - R12
+     - With mismatch the zero code of the whole column spreads from -7 to +5
+       at tt and from -8 to +6 at ss_cold, and about half of the samples
+       clip a full-scale conversion, because the ramp's down step rests on
+       a ratio of small mirrors. Every locked row passed on matched devices.
+     - serious
+     - Zero calibration in the first frame after reset (R13), and the ramp's
+       sink-to-source ratio and its current built from repeated large unit
+       devices (see the design notes).
+     - function_mismatch and kernels_mismatch, 5 samples at ss_cold. The
+       column bench prints cal_code, trim_code and code_zero in every run
+       and sample.
+   * - R13
+     - A calibration that changes the ramp's depth leaves 2 eps c_cal,
+       because each down period moves the ramp by (1 + 2 eps) LSB.
+     - serious
+     - The calibration shifts the count window and the result phase by trim
+       periods instead, which moves the code by exactly trim. trim
+       saturates at -12 and +12.
+     - Column bench at every corner and sample: code_zero within one code of
+       0. The logic testbench's case of a saturated trim is not built yet
+       (listed in signoff/pending as logic_testbench).
+   * - R14
+     - The comparator falls about 3 us after the ramp passes below outp, so a
+       conversion near -15 gives a low pulse shorter than a clock, which the
+       synchroniser misses, and reads -16 with overflow.
+     - serious
+     - The ramp falls 26 periods (phases 10 to 35), 10 LSB past half a full
+       scale, and the window opens at phase 49, so the lowest code still
+       sees a low pulse of several us for a trim down to about -9.
+     - The column bench's overrange conversion (operands 10% past negative
+       full scale, near -15 at ss_cold) must read without overflow at every
+       corner (project row overrange_negative).
+   * - R15
+     - The nA mirrors, once sized for matching, settle for 100 us or more
+       after power-up, so a calibration right after power-up keeps a wrong
+       trim.
+     - moderate
+     - The reset hold time after power-up is measured and stated.
+     - ``make powerup`` at ss_cold, recorded in doc/crossing_runs.rst.
+   * - R16
+     - With a shifted window the count runs into the write phases.
+     - minor
+     - None needed: a write step reaches the active read node through an
+       off gate of under 1 fF against 0.5 pF, under 0.02 LSB.
+     - Column bench, whose windows cross phase 61 in every frame. The logic
+       testbench case is not built yet (listed).

@@ -5,7 +5,7 @@
 // significant bit.
 module column_ctrl_cosim (
     input  logic [2:0]  inputs,
-    output logic [14:0] outputs
+    output logic [19:0] outputs
 );
 
     logic       wr_a;
@@ -19,6 +19,7 @@ module column_ctrl_cosim (
     logic       valid;
     logic       overflow;
     logic       load;
+    logic [4:0] trim;
 
     column_ctrl control (
         .clk      (inputs[2]),
@@ -34,9 +35,10 @@ module column_ctrl_cosim (
         .code     (code),
         .valid    (valid),
         .overflow (overflow),
-        .load     (load)
+        .load     (load),
+        .trim     (trim)
     );
 
-    assign outputs = {wr_a, wr_b, rd_a, rd_b, pre, ramp_rst, ramp_dn, code, valid, overflow, load};
+    assign outputs = {wr_a, wr_b, rd_a, rd_b, pre, ramp_rst, ramp_dn, code, valid, overflow, load, trim};
 
 endmodule

@@ -14,11 +14,12 @@ FRAME = 100e-6
 SUPPLY = 1.8
 EDGE = 10e-9
 
-# Frame 0 holds a result left over from reset, frames 1 to 6 the table
+# Frame 0 is the calibration frame, frames 1 to 7 the table
 KERNEL_OVERFLOW = [(5, False), (1, False), (14, False), (-11, False),
-                   (-5, False), (6, False), (15, True)]
-NEGFULL_OVERFLOW = [(0, False), (0, False), (12, False), (-16, True),
-                    (-6, False), (5, False), (4, False)]
+                   (-5, False), (6, False), (15, True), (-13, False)]
+NEGFULL_OVERFLOW = [(-14, False), (0, False), (12, False), (-16, True),
+                    (-6, False), (5, False), (4, False), (-16, True)]
+TRIM_LIMIT = 12
 
 TWO_TONE = {
     "two_tone_low": {17.5e3: 0.1, 22.5e3: 0.06, 2.5e3: 0.001, 60e3: 0.01},
@@ -34,6 +35,7 @@ def code_stream(results, start=START, frame=FRAME, supply=SUPPLY,
     """Return vectors of a column code stream with one result per frame."""
     high, low = 0.97 * supply, 0.02 * supply
     bits = {f"v(code{k})": [(0.0, low)] for k in range(5)}
+    trim = {f"v(trim{k})": [(0.0, low)] for k in range(5)}
     valid = [(0.0, low)]
     overflow = [(0.0, low)]
     end = start + len(results) * frame + 2e-6
@@ -49,6 +51,15 @@ def code_stream(results, start=START, frame=FRAME, supply=SUPPLY,
                                      high if pattern >> k & 1 else low)]
         overflow += [(change, overflow[-1][1]),
                      (change + EDGE, high if clipped else low)]
+
+        # Show the calibration code as the saturated trim, with valid low
+        if number == 0:
+            shift = max(-TRIM_LIMIT, min(TRIM_LIMIT, code)) & 0x1F
+            for k in range(5):
+                trim[f"v(trim{k})"] += [(change, low),
+                                        (change + EDGE,
+                                         high if shift >> k & 1 else low)]
+            continue
         rise = begin + 70e-6
         valid += [(rise, low), (rise + EDGE, high),
                   (rise + 2e-6, high), (rise + 2e-6 + EDGE, low)]
@@ -58,7 +69,7 @@ def code_stream(results, start=START, frame=FRAME, supply=SUPPLY,
     valid.sort()
 
     # Sample every line on the union of its breakpoints
-    lines = {**bits, "v(valid)": valid, "v(overflow)": overflow}
+    lines = {**bits, **trim, "v(valid)": valid, "v(overflow)": overflow}
     grid = sorted({0.0, end, *(time for line in lines.values()
                                for time, _ in line)})
     grid = np.array(grid)

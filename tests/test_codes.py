@@ -25,10 +25,12 @@ def test_stream_with_kernel_overflow():
 
     # Gain 13/4 per unit about the zero code 1
     check(figures, {
+        "cal_code": 5, "cal_overflow": 0, "trim_code": 5,
         "code_zero": 1, "code_full": 14, "code_negfull": -11,
         "code_sobel": -5, "code_laplacian": 6, "code_steered": 15,
         "overflow_zero": 0, "overflow_full": 0, "overflow_negfull": 0,
         "overflow_sobel": 0, "overflow_laplacian": 0, "overflow_steered": 1,
+        "code_overrange": -13, "overflow_overrange": 0,
         "span_codes": 25,
         "error_sobel_lsb": abs(-5 - (1 - 3.25 * 1.7)),
         "error_laplacian_lsb": abs(6 - (1 + 3.25 * 1.4)),
@@ -49,16 +51,18 @@ def test_stream_with_negfull_overflow():
 
     # Gain 3 per unit about the zero code 0
     check(figures, {
+        "cal_code": -14, "cal_overflow": 0, "trim_code": -12,
         "code_zero": 0, "code_full": 12, "code_negfull": -16,
         "code_sobel": -6, "code_laplacian": 5, "code_steered": 4,
         "overflow_negfull": 1, "overflow_steered": 0,
+        "code_overrange": -16, "overflow_overrange": 1,
         "span_codes": NAN,
         "error_sobel_lsb": 0.9, "error_laplacian_lsb": 0.8,
         "error_steered_lsb": 5.5872 - 4,
         "kernel_error_lsb": 5.5872 - 4,
         "nfs_asymmetry_codes": NAN,
     })
-    assert len(figures) == 18
+    assert len(figures) == 23
     for line in output.splitlines():
         if "=" in line:
             assert line.count(" = ") == 1
@@ -72,17 +76,35 @@ def test_stream_with_negfull_overflow():
 def test_threshold_is_half_the_supply():
     vectors = code_stream(KERNEL_OVERFLOW)
     quiet = {"report": lambda text: None}
-    codes = [item.code for item in decode(vectors, **quiet)]
-    assert codes == [1, 14, -11, -5, 6, 15]
+    calibration, conversions = decode(vectors, **quiet)
+    codes = [item.code for item in conversions]
+    assert codes == [1, 14, -11, -5, 6, 15, -13]
+    assert (calibration.code, calibration.trim) == (5, 5)
 
     # Move the high level of bit 0 either side of 0.9 V
     bit = vectors["v(code0)"]
     high = bit > 0.9
     bit[high] = 0.95
-    assert [item.code for item in decode(vectors, **quiet)] == codes
+    assert [item.code for item in decode(vectors, **quiet)[1]] == codes
     bit[high] = 0.85
-    assert [item.code for item in decode(vectors, **quiet)] == [
-        0, 14, -12, -6, 6, 14]
+    calibration, conversions = decode(vectors, **quiet)
+    assert [item.code for item in conversions] == [0, 14, -12, -6, 6, 14,
+                                                   -14]
+    assert calibration.code == 4
+
+
+def test_trim_sign_and_order():
+    quiet = {"report": lambda text: None}
+    for code, trim in [(-14, -12), (13, 12), (-3, -3), (7, 7)]:
+        vectors = code_stream([(code, False)] + KERNEL_OVERFLOW[1:])
+        calibration, _ = decode(vectors, **quiet)
+        assert (calibration.code, calibration.trim) == (code, trim)
+
+
+def test_valid_in_calibration_frame_fails():
+    vectors = code_stream(KERNEL_OVERFLOW, extra_pulses=[50e-6])
+    with pytest.raises(DecodeError, match="calibration frame"):
+        decode(vectors, report=lambda text: None)
 
 
 @pytest.mark.parametrize("change", ["missing", "double", "cut"])
@@ -95,9 +117,9 @@ def test_bad_pulse_count_fails(change):
     if change == "missing":
         vectors["v(valid)"][(time > 302e-6) & (time < 402e-6)] = 0.0
     elif change == "cut":
-        vectors = {name: vector[time < 673e-6]
+        vectors = {name: vector[time < 773e-6]
                    for name, vector in vectors.items()}
-    with pytest.raises(DecodeError, match="frame [36]"):
+    with pytest.raises(DecodeError, match="frame [37]"):
         decode(vectors, report=lambda text: None)
 
 

@@ -8,7 +8,7 @@ import pytest
 from akasha.kernels import KERNELS, NAMES, change_time, stimulus
 
 TABLE = {"zero": 0, "full": 4, "negfull": -4, "sobel": -1.7,
-         "laplacian": 1.4, "steered": 1.862}
+         "laplacian": 1.4, "steered": 1.862, "overrange": -4.4}
 
 
 def parse_sources(text):
@@ -65,6 +65,6 @@ def test_stimulus_levels(start, frame):
 
 
 def test_committed_stimulus_is_current():
-    # The column bench leaves frame 0 for power-up, so its writes start a frame late
+    # Frame 0 calibrates and writes the first set, after a 62 us reset
     path = Path(__file__).resolve().parent.parent / "benches" / "column_stimulus.spice"
-    assert path.read_text() == stimulus(start=102e-6)
+    assert path.read_text() == stimulus(start=62e-6)

@@ -32,45 +32,71 @@ Verilator, and reaches the analog blocks only through kit standard cells.
 
 ## Results
 
-All figures come from one run of `signoff run signoff/akasha_column.toml` on
-the schematic (no layout is drawn yet), at the corners tt (1.8 V, 27 C),
-ss_cold (ss, 1.71 V, 0 C, high R and C) and ff_hot (ff, 1.89 V, 70 C, low R
-and C).
+All figures come from one run of `signoff run signoff/akasha_column.toml`
+(2026-12-21, this tree) at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.71 V,
+0 C, high R and C) and ff_hot (ff, 1.89 V, 70 C, low R and C). The core
+(memories, multipliers and loads) is simulated from its extracted layout in
+every bench that holds it. Bias, ramp, comparator and drivers are schematic,
+because they are not drawn. Mismatch rows use fixed seeds.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
+| Row | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| Span between full-scale conversions (function_typical) | 22 to 28 codes at tt | 23 | | | met, schematic |
-| Span between full-scale conversions (function_corners) | 18 to 30 codes | 23 | 28 | 19 | met, schematic |
-| Worst kernel error (kernels_typical) | 1.5 LSB at tt | 0.33 | | | met, schematic |
-| Worst kernel error (kernels_corners) | 2.5 LSB, extracted core | 0.33 | 0.48 | 1.18 | met on the schematic, core not drawn |
-| Output offset sigma, 30 samples (offset_sigma) | 3 LSB | 1.55 | | | met, schematic |
-| Output offset sigma, stretch | 1.5 LSB | 1.55 | | | missed, schematic |
-| Largest two-tone spur (intermod) | -25 dBc | -41.4 to -39.2 over the corners | | | met, schematic |
-| Droop over 100 us at 70 C (droop) | 2 mV | 0.024 to 0.081 over the corners | | | met, schematic |
-| Analog power at 10,000 results/s (analog_power) | 4 uW | 0.99 | | | met, schematic |
+| Span between full-scale conversions (function_typical) | 22 to 28 codes at tt | 23 | | | extracted core |
+| Span between full-scale conversions (function_corners) | 18 to 30 codes | 23 | 24 | 22 | extracted core |
+| Span with mismatch, 5 samples (function_mismatch) | 18 to 30 codes | | 24 to 26 | | extracted core |
+| Worst kernel error (kernels_typical) | 1.5 LSB at tt | 0.88 | | | extracted core |
+| Worst kernel error (kernels_corners) | 2.5 LSB | 0.88 | 0.41 | 0.75 | extracted core |
+| Worst kernel error with mismatch, 5 samples (kernels_mismatch) | 2.5 LSB | | 0.80 to 2.41 | | extracted core |
+| Output offset sigma, 30 samples (offset_sigma) | 3 LSB | 1.29 | | | extracted core |
+| Output offset sigma, stretch | 1.5 LSB | 1.29 | | | extracted core |
+| Largest two-tone spur (intermod) | -25 dBc | -40.1 | -39.2 | -41.3 | schematic |
+| Droop over 100 us at 70 C (droop) | 2 mV | 0.035 | 0.024 | 0.081 | schematic |
+| Analog power at 10,000 results/s (analog_power) | 4 uW | 1.00 | | | extracted core |
+| Overflow 10% past negative full scale (overrange_negative, own row) | 0 | 0 | 0 | 0 | extracted core |
+| Ramp fall per down period (ramp_fall, own row) | 0.9 to 1.1 LSB | 0.992 | 1.000 | 0.989 | schematic |
+| Sigma of the ramp fall, 30 samples (ramp_fall_mismatch, own row) | 0.03 LSB | 0.020 | | | schematic |
+| LSB spread, 30 samples (ramp_lsb_mismatch, own row) | 0.03 | 0.020 | | | schematic |
 | Logic power, model agreement, logic bench, flow | see the specification | | | | not built yet |
 
-Codes of the six conversions in the same run:
+`signoff run signoff/core.toml` checks the drawn core on its own: zero DRC
+errors in KLayout's deck and Magic's full rules, an LVS match, and its full
+scale (core_full_scale, 12 to 21 mV) of 16.6, 16.8 and 16.4 mV at tt, ss_cold
+and ff_hot on the extracted netlist.
+
+Codes of the conversions in the same run, after the calibration frame:
 
 | Conversion | Sum | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
+| calibration (trim) | 0 | -2 | -1 | -2 |
 | zero | 0 | 0 | 0 | 0 |
-| full scale | 4 | 11 | 14 | 9 |
-| negative full scale | -4 | -12 | -14 | -10 |
-| Sobel partial | -1.7 | -5 | -6 | -5 |
-| Laplacian partial | 1.4 | 4 | 5 | 3 |
-| steered to 30 degrees | 1.862 | 5 | 7 | 4 |
+| full scale | 4 | 11 | 12 | 10 |
+| negative full scale | -4 | -12 | -12 | -12 |
+| Sobel partial | -1.7 | -5 | -5 | -5 |
+| Laplacian partial | 1.4 | 4 | 4 | 4 |
+| steered to 30 degrees | 1.862 | 6 | 6 | 5 |
+| overrange | -4.4 | -13 | -13 | -13 |
+
+In the 5 mismatch samples at ss_cold the calibration codes are 1, -2, 2, -1
+and 0, and the zero conversion reads 0 in every one of them.
 
 Kernel errors are taken after the specification's two-point correction, from
 the zero and positive full-scale conversions of the same run. What is not met
 or not built yet is listed in `signoff/pending`, which CI prints. Runs at the
-crossings of the ranges (fast and hot at 1.71 V, passives against transistors)
-are made with `make crossings` and recorded in `doc/crossing_runs.rst`.
+crossings of the ranges and the power-up run are made with `make crossings`
+and `make powerup`, outside CI, and recorded in `doc/crossing_runs.rst`.
+
+![Core layout](doc/core_layout.png)
+
+The drawn core (166.8 by 79.3 um), made by `make layout-png` with KLayout from
+the GDS that `make layout` writes. The memories sit in mirrored pairs above
+their multipliers, and the common-centroid load pair sits below, on the
+core's axis of symmetry.
 
 ## Getting started
 
 You need the SKY130 PDK under `PDK_ROOT` (sky130A), ngspice 45 with d_cosim,
-Verilator, GNU make, Python 3 with numpy and pytest, and the sign-off tool
+Verilator, Magic, Netgen, KLayout (and its Python module for the layout
+picture), GNU make, Python 3 with numpy and pytest, and the sign-off tool
 `signoff`, which judges every row of the specification. Only a run whose last
 line reads SIGNOFF PASS is signed off. Until every part is built, a run ends
 with SIGNOFF OPEN, which means that everything that failed is on the pending
@@ -83,7 +109,8 @@ make column
 ```
 
 Run every test, pytest and then `signoff run` on each configuration in
-`signoff/`:
+`signoff/` (`akasha_column.toml` for the whole column, `core.toml` for the
+drawn core):
 
 ```
 make test
@@ -101,10 +128,10 @@ while the idle set is written, and the sets swap at the start of every frame.
 | 0 | pre closed, read gates open, the sets swap roles |
 | 1 | pre open, read gates still open |
 | 2 to 98 | read gates of the active set closed |
-| 0 to 9, 61 to 99 | ramp held at outn |
-| 10 to 25 | ramp sinks a copy of twice its current and falls 16 LSB |
-| 29 to 60 | count window, 32 periods |
-| 63 | code, overflow and valid updated, valid high for one period |
+| 0 to 9, and after the count window to 99 | ramp held at outn |
+| 10 to 35 | ramp sinks a copy of twice its current and falls 26 LSB |
+| 49 to 80, plus trim | count window, 32 periods |
+| 83, plus trim | code, overflow and valid updated, valid high for one period |
 | 61 to 95 | write gates of the idle set closed, load high |
 | 99 | read gates open before the next precharge |
 
@@ -112,6 +139,37 @@ A code is the number of periods from the window's start to the first
 synchronised low-to-high transition of the comparator, minus 16. With no such
 transition the code is -16 if the comparator is still high at the end of the
 window and +15 if it is low, both with overflow set.
+
+The ramp falls 10 LSB further than half a full scale, so that a column whose
+zero sits as low as trim -9 still converts -16, and the comparator, which
+falls about 3 us after the ramp passes below the summing load, has fallen
+before the window opens.
+
+### Calibration frame
+
+The first frame after every reset is a calibration frame. Its read gates stay
+open and pre stays closed, so every read node sits at its common mode and each
+multiplier sees exactly zero. The frame converts as usual, shows its code and
+overflow with valid low, and stores the code, saturated to -12 and +12, as
+trim. Every later frame opens its count window and publishes its result trim
+periods later, so its code moves by exactly -trim and the zero conversion
+reads 0 within one code. The idle set is written as usual in the calibration
+frame. Recalibrate by asserting rst_n. After power-up, hold rst_n low until
+the bias has settled (see `doc/crossing_runs.rst`).
+
+## Ports of column_ctrl
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | 1 MHz conversion clock |
+| rst_n | input | asynchronous reset, active low, starts a calibration frame |
+| cmp | input | comparator output, synchronised inside |
+| wr_a, wr_b, rd_a, rd_b, pre, ramp_rst, ramp_dn | output | gate controls, to the kit-cell drivers |
+| code[4:0] | output | result, two's complement, held until the next one |
+| valid | output | high for one period when code is updated, low in the calibration frame |
+| overflow | output | no transition in the window (code -16 or +15) |
+| load | output | the idle set is open for writing |
+| trim[4:0] | output | count-window shift from the last calibration frame, two's complement |
 
 ## Ports of column
 
@@ -133,6 +191,17 @@ window and +15 if it is low, both with overflow set.
 | rtl | conversion control, its d_cosim wrapper and bridges |
 | benches | ngspice decks of the specification's rows, and the generated operand stimulus |
 | akasha | measurement code: raw-file reader, code decoder, two-tone spectrum, operand table |
-| tests | pytest cases, and in tests/cases the inputs of the raw-file cases, which each test session writes into build/test_cases |
-| signoff | sign-off configuration, the locked limits and the pending list |
-| doc | design review table, design notes and crossing runs |
+| layout | Magic scripts that draw the core from the PDK's device generators, and the picture script |
+| tests | pytest cases, in tests/cases the inputs of the raw-file cases, which each test session writes into build/test_cases, and in tests/faults the planted faults |
+| signoff | sign-off configurations, the locked limits and the pending list |
+| doc | design review table, design notes, crossing and power-up runs, layout picture |
+
+## Planted faults
+
+Each fault is a patch that `signoff run` applies to a copy of the project,
+and the check named below must fail on that copy.
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| One of the ramp's two sink units deleted | tests/faults/ramp_sink_unit_dropped.patch | ramp_fall in signoff/akasha_column.toml (fall of 0.49 to 0.50 LSB a period) |
+| An activation gate of one multiplier drawn onto a_ref | tests/faults/gilbert_gate_on_a_ref.patch | LVS in signoff/core.toml |
