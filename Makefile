@@ -31,19 +31,19 @@ stimulus:
 	python3 -m akasha.kernels stimulus --start 62e-6 > benches/column_stimulus.spice
 
 # Run the whole column at typical and print its codes
-column: cosim
+column: cosim layout
 	signoff sim signoff/akasha_column.toml column --corner tt
 
 # Run the benches once at the crossings of the ranges, outside CI.
 # The rows held to tt alone report a miss at these corners, so make goes on
 # past a non-zero exit and the figures are read from the output.
-crossings: cosim
+crossings: cosim layout
 	-signoff sim signoff/akasha_column.toml column intermod droop --corner ff_hot --at vdd=1.71
 	-signoff sim signoff/crossings/crossings.toml column intermod droop --corner ss_cold_caplow,ff_hot_caphigh
 
 # Ramp supply and reference from zero at ss_cold, outside CI, and print the
 # trim of calibrations started every 30 us from 10 to 777 us after power-up
-powerup: cosim
+powerup: cosim layout
 	signoff sim signoff/crossings/crossings.toml powerup --corner ss_cold --at hold_us=10,40,70
 
 # Run every test: pytest, then the sign-off of each configuration

@@ -154,8 +154,10 @@ overflow with valid low, and stores the code, saturated to -12 and +12, as
 trim. Every later frame opens its count window and publishes its result trim
 periods later, so its code moves by exactly -trim and the zero conversion
 reads 0 within one code. The idle set is written as usual in the calibration
-frame. Recalibrate by asserting rst_n. After power-up, hold rst_n low until
-the bias has settled (see `doc/crossing_runs.rst`).
+frame. Recalibrate by asserting rst_n. After power-up, hold rst_n low for at
+least 250 us after vdd and iref are valid, because the ramp's mirrors settle
+slowly (at ss_cold a calibration lands within one code of its settled value
+after 171 us, see `doc/crossing_runs.rst`).
 
 ## Ports of column_ctrl
 
