@@ -36,8 +36,9 @@ Xma a_in a vcm_a write_a write_a_b write_b write_b_b read_a read_a_b read_b read
 Xmw w_in w vcm_w write_a write_a_b write_b write_b_b read_a read_a_b read_b read_b_b precharge precharge_b vdd 0 amem
 Xg a vcm_a w vcm_w outp outn vbp vbc vdd gilbert
 Xl outp outn 0 load
-Cwa a 0 5f
-Cww w 0 5f
+* wire loads of the drawn core's read nodes, from its extraction
+Cwa a 0 12f
+Cww w 0 8.5f
 
 .control
 tran 20n 120u 0 100n

@@ -248,18 +248,21 @@ The estimated loads of the schematic were 15 fF on outp and outn and 5 fF on
 each read node. Extraction of the drawn core gives 40.1 fF on outp, 35.1 fF on
 outn, 12.2 fF on each activation read node and 8.5 fF on each weight read
 node, where the multipliers' local outp lines add the 5 fF difference. The
-estimates are gone from ``cells/core.spice``. With the first-cut ramp the
-column's six codes at tt were the same on the schematic and on the extracted
-core (``signoff sim signoff/akasha_column.toml column --corner tt``).
+estimates are gone from ``cells/core.spice``, and the intermod, droop and
+ramp benches, which hold single multipliers and memories on the schematic,
+now load those nodes with the extracted values. With the first-cut ramp the
+column's six codes at tt were the same on the schematic and on the first
+drawn version of the core (``signoff sim signoff/akasha_column.toml column --corner tt``).
 
 Load pair split for a common-centroid layout
 --------------------------------------------
 
 A common-centroid load needs each diode in two halves, so the 10/8 devices are
 now two 5/8 devices a side, drawn dummy, outp, outn, outn, outp, dummy. The
-narrower halves lower the diode voltage by 2.8 mV at tt (3.4 mV at ss_cold,
-2.2 mV at ff_hot, operating point of the core bench). Both loads move
-together, so the conversion does not see it.
+narrower halves raise the diode voltage by 3.0 mV at tt, 4.2 mV at ss and 0 C
+and 1.4 mV at ff and 70 C (operating point of one 10/8 diode against two 5/8
+halves at 100 nA each, a single ngspice check with the SKY130 models). Both
+loads move together, so the conversion does not see it.
 
 Control lines coupling onto the storage nodes
 ---------------------------------------------

@@ -49,8 +49,8 @@ because they are not drawn. Mismatch rows use fixed seeds.
 | Worst kernel error with mismatch, 5 samples (kernels_mismatch) | 2.5 LSB | | 0.80 to 2.41 | | extracted core |
 | Output offset sigma, 30 samples (offset_sigma) | 3 LSB | 1.29 | | | extracted core |
 | Output offset sigma, stretch | 1.5 LSB | 1.29 | | | extracted core |
-| Largest two-tone spur (intermod) | -25 dBc | -40.1 | -39.2 | -41.3 | schematic |
-| Droop over 100 us at 70 C (droop) | 2 mV | 0.035 | 0.024 | 0.081 | schematic |
+| Largest two-tone spur (intermod) | -25 dBc | -40.1 | -39.2 | -41.3 | schematic, extracted summing-line loads |
+| Droop over 100 us at 70 C (droop) | 2 mV | 0.023 | 0.019 | 0.073 | schematic, extracted read-node loads |
 | Analog power at 10,000 results/s (analog_power) | 4 uW | 1.00 | | | extracted core |
 | Overflow 10% past negative full scale (overrange_negative, own row) | 0 | 0 | 0 | 0 | extracted core |
 | Ramp fall per down period (ramp_fall, own row) | 0.9 to 1.1 LSB | 0.992 | 1.000 | 0.989 | schematic |
