@@ -5,7 +5,7 @@ COSIM_WORK := $(COSIM_DIR)/work
 COSIM_LIB := $(COSIM_DIR)/column_ctrl.so
 COSIM_SOURCES := rtl/column_ctrl.sv rtl/column_ctrl_cosim.sv
 
-.PHONY: all cosim stimulus column crossings powerup test pytest signoff clean
+.PHONY: all cosim stimulus column crossings powerup logic flow model image noise plots test pytest signoff clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -45,6 +45,37 @@ crossings: cosim layout
 # trim of calibrations started every 30 us from 10 to 777 us after power-up
 powerup: cosim layout
 	signoff sim signoff/crossings/crossings.toml powerup --corner ss_cold --at hold_us=10,40,70
+
+# Run the testbenches of the conversion control in Icarus
+logic:
+	python3 -m akasha.logic
+
+# Route the conversion control through the stock flow and print its figures
+flow:
+	signoff sim signoff/akasha_column.toml flow --corner tt
+
+# Fit the model at typical and compare it with the transistor column
+model: cosim layout
+	signoff sim signoff/akasha_column.toml model --corner tt
+
+# Run the 16 by 16 edge image through the model fitted at typical, outside CI
+image: layout
+	signoff sim signoff/crossings/datasheet.toml image --corner tt
+
+# Estimate the noise of the core and the comparator from .noise, outside CI
+noise: layout
+	signoff sim signoff/crossings/datasheet.toml noise --corner tt,ss_cold,ff_hot
+
+# Make the datasheet's plots in doc/ from their own runs, outside CI.
+# matplotlib is needed here only, and is not installed by CI.
+plots: cosim layout layout-png
+	@python3 -c "import matplotlib" || { echo "plots need matplotlib (python3 -m pip install matplotlib)"; exit 1; }
+	signoff sim signoff/akasha_column.toml intermod --corner tt
+	signoff sim signoff/akasha_column.toml droop --corner tt,ss_cold,ff_hot --at temp=70
+	signoff sim signoff/akasha_column.toml column --corner tt,ss_cold,ff_hot
+	signoff sim signoff/akasha_column.toml model --corner tt
+	signoff sim signoff/crossings/datasheet.toml image --corner tt
+	python3 -m akasha.plots spectrum droop kernels transfer image
 
 # Run every test: pytest, then the sign-off of each configuration
 test: pytest signoff

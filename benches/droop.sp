@@ -5,7 +5,10 @@
 
 * ngspice's default gmin of 1e-12 puts about 1 pA/V across every junction,
 * more than the real leakage, so it is lowered here.
-.option gmin=1e-15
+* Gear integration is used, because the trapezoidal rule rings on the held
+* read nodes by up to 0.3 mV peak to peak at the start of reading, which is
+* more than the droop itself.
+.option gmin=1e-15 method=gear
 
 * supply and reference
 Vdd vdd 0 {vdd}
@@ -41,6 +44,8 @@ Cwa a 0 12f
 Cww w 0 8.5f
 
 .control
+set num_threads=1
+save v(a) v(w) v(vcm_a) v(vcm_w)
 tran 20n 120u 0 100n
 
 * held operands over 100 us of reading
@@ -56,5 +61,6 @@ let stored_a_mv = (a_end - a_ref)*1000
 let stored_w_mv = (w_end - w_ref)*1000
 let droop_mv = max(droop_a, droop_w)
 print droop_a droop_w stored_a_mv stored_w_mv droop_mv
+write droop.raw v(a) v(w) v(vcm_a) v(vcm_w)
 .endc
 .end

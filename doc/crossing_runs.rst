@@ -9,9 +9,11 @@ run. Fast and hot at low supply is ff_hot with vdd set to 1.71 V. Passives
 against transistors are two corners of ``signoff/crossings/crossings.toml``:
 ss transistors at 1.71 V and 0 C with low resistors and capacitors
 (ss_cold_caplow), and ff transistors at 1.89 V and 70 C with high resistors
-and capacitors (ff_hot_caphigh). The droop bench runs at 70 C at every corner. The droop and intermod figures
-come from a second run of those two benches, made after their read-node and
-summing-line loads took the extracted values.
+and capacitors (ff_hot_caphigh). The droop bench runs at 70 C at every corner. The intermod figures
+come from a second run of that bench, made after its summing-line loads took
+the extracted values, and the droop figures from a third run of the droop
+bench on 2026-12-22, after it took the extracted read-node loads and Gear
+integration.
 The column bench also ran its 5 mismatch samples at each crossing. The offset
 bench was not run at the crossings, because its row is a mismatch statistic
 at tt.
@@ -52,9 +54,9 @@ at tt.
      - -39.2
      - -41.3
    * - droop_mv at 70 C
-     - 0.073
-     - 0.024
-     - 0.072
+     - 0.042
+     - 0.013
+     - 0.020
    * - analog_power_uw
      - 1.06
      - 0.87

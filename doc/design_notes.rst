@@ -292,3 +292,80 @@ by about 8% and take the typical span below 22 codes, so it needs larger
 storage capacitors as well. At the crossings ff_hot at 1.71 V and
 ff_hot_caphigh (``make crossings``) the same sample reads 2.88 and 2.95 LSB,
 over the limit, which is listed in signoff/pending.
+
+Model block decks run without the kit's compatibility mode
+----------------------------------------------------------
+
+The model bench runs ngspice itself, and the sign-off tool's start-up file,
+which sets the HSPICE compatibility mode that SKY130's models need, is not
+passed to a command bench. Without it the fitted tails came out at 64.3 nA
+instead of 62.9 nA at tt. The bench now writes its own start-up file with
+``ngbehavior=hsa`` and fails any deck whose log does not report the mode.
+
+Memory deck started from a failed operating point
+-------------------------------------------------
+
+The first memory deck left every write, read and precharge gate open at time
+zero. The storage and read nodes then had no DC path, gmin stepping failed,
+and the bias was still settling 40 us later, so the fit read pedestals of 21
+and 14 mV on the read nodes. Every gate that leads to a storage or read node
+is now closed at time zero, and the pedestals read -0.87 and -1.05 mV at tt
+(model bench, extracted core).
+
+Model ramp with one rate
+------------------------
+
+The first model fitted one fall and one rise rate for the ramp and started its
+comparator low. At ff_hot its calibration read -3 against the transistors'
+-2, and model_agreement read 1.36 LSB. The comparator's 225 um2 input device
+loads the ramp with a gate capacitance that changes as the comparator
+switches, so the ramp rises about 2.6% faster once cmp is high and falls
+about 2% faster while cmp is still high, and the switching kicks a little
+charge into the ramp. The model now takes separate rates for cmp low and
+high, a step at each comparator edge, and a comparator that starts in the
+state of its inputs. model_agreement then reads 0.5, 0 and 1.0 LSB at tt,
+ss_cold and ff_hot (``signoff sim signoff/akasha_column.toml model``, model
+against the column with the extracted core).
+
+Read nodes moved by the multipliers
+-----------------------------------
+
+The model's memory holds each read node at its charge-shared value. In the
+column the floating read nodes also take a share of the precharge's kick on
+vcm_a and vcm_w, which depends on the operands of the frame before, and they
+move with the state of their multiplier through the gate capacitance of its
+pairs. At tt an activation read node for +50 mV reads 44.2 mV beside a
+positive product and 44.9 mV beside a negative one (a run of the column
+bench with the read nodes saved, extracted core). The memory deck reads its
+gains beside products of one sign, so the model's full-scale output is about
+2% above the transistors' at tt, and its positive full-scale code reads 12
+against 11. That gives the 0.5 LSB of model_agreement at tt. It is not
+mended.
+
+At ff_hot the model's comparator trips within 0.25 of a period of the
+transistors' in every conversion. The Laplacian conversion's transistor trip
+lies 0.008 of a period after a clock edge and the model's 0.07 before it, so
+the model reads one code lower there and model_agreement reads 1.0 LSB, at
+its limit. With a trip this close to an edge, a model error of a hundredth of
+a period already moves the code, so no refinement of the fits can be counted
+on to remove it.
+
+Logic power above the plan
+--------------------------
+
+The plan counted 24 registers at 46 fJ each. The control as built has 38,
+and the stock clock tree of clkbuf_16 and balancing inverters took the logic
+to 3.98 uW at 1 MHz, which with 1.0 uW of analog power misses the 4 uW
+total. The flow now builds the tree from clkbuf_2 without dummy loads, and
+the routed logic takes 2.54 uW at the typical corner (registers 1.65 uW,
+clock tree 0.58 uW, other cells 0.32 uW), with the activity of the logic
+testbench's steady group on the routed netlist (``make flow``).
+
+Droop figures from integration ringing
+--------------------------------------
+
+The droop bench measured a held read node at 15.5 us, where the trapezoidal
+rule made it alternate from point to point by 0.12 to 0.3 mV. The droop
+figures (0.023, 0.019 and 0.073 mV) were mostly that ringing. The bench now
+integrates with Gear's method. A run with the trapezoidal rule at a reltol of
+1e-6 gave nearly the same figures as Gear's method.

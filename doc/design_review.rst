@@ -43,9 +43,8 @@ means ``signoff run signoff/akasha_column.toml``, which runs
        window's start is not used, because the comparator falls about 3 us
        after the ramp passes below the summing load (see the design notes).
      - Column bench: Sobel and negative full scale read negative codes
-       without overflow at every corner. The logic testbench with cases for
-       cmp high before the window and for a late trip is not built yet
-       (listed in signoff/pending).
+       without overflow at every corner. Logic testbench (logic_bench) cases
+       high_before_window and late_trip.
    * - R3
      - The LSB follows the MIM corner while the full scale falls with
        temperature, so the span moves by a ratio of about 1.6 over the
@@ -92,13 +91,14 @@ means ``signoff run signoff/akasha_column.toml``, which runs
      - With no trip, a 5-bit counter over 32 edges wraps to code -16.
      - moderate
      - The counter saturates at 31, code +15 with overflow.
-     - Not yet in CI: the logic testbench is listed in signoff/pending.
+     - Logic testbench cases no_trip and last_detect (logic_bench).
    * - R9
      - A synchronous reset cannot reach a counter whose clock is gated.
      - moderate
      - Every register is on the free-running clock with an asynchronous
        reset.
-     - logic_reset in Icarus is not built yet (listed).
+     - logic_reset: the Icarus reset test finds no unknown output bit
+       during reset or in the three frames after it.
    * - R10
      - The droop budget was written as 10 fA where it is 10 pA, and ngspice's
        default gmin adds about 1 pA/V at every junction.
@@ -109,8 +109,10 @@ means ``signoff run signoff/akasha_column.toml``, which runs
    * - R11
      - The CI time table left out the planted fault on the model bench.
      - minor
-     - The column deck runs with a 50 ns maximum step. CI time is reported in
-       each closing note.
+     - The column deck runs with a 50 ns maximum step. The model bench
+       starts its transistor column beside its block decks, and the planted
+       fault on the model bench reruns it at three corners. CI time is
+       reported in each closing note.
      - .ci/run prints the CI time.
    * - S1
      - The window leaves no room for the column's own offset: with a 28-code
@@ -152,8 +154,8 @@ means ``signoff run signoff/akasha_column.toml``, which runs
        periods instead, which moves the code by exactly trim. trim
        saturates at -12 and +12.
      - Column bench at every corner and sample: code_zero within one code of
-       0. The logic testbench's case of a saturated trim is not built yet
-       (listed in signoff/pending as logic_testbench).
+       0. Logic testbench cases calibration_negative, calibration_positive,
+       calibration_low_limit and calibration_high_limit (logic_bench).
    * - R14
      - The comparator falls about 3 us after the ramp passes below outp, so a
        conversion near -15 gives a low pulse shorter than a clock, which the
@@ -164,7 +166,8 @@ means ``signoff run signoff/akasha_column.toml``, which runs
        sees a low pulse of several us for a trim down to about -9.
      - The column bench's overrange conversion (operands 10% past negative
        full scale, near -15 at ss_cold) must read without overflow at every
-       corner (project row overrange_negative).
+       corner (project row overrange_negative). Logic testbench case
+       short_pulse.
    * - R15
      - The nA mirrors, once sized for matching, settle for 100 us or more
        after power-up, so a calibration right after power-up keeps a wrong
@@ -177,5 +180,5 @@ means ``signoff run signoff/akasha_column.toml``, which runs
      - minor
      - None needed: a write step reaches the active read node through an
        off gate of under 1 fF against 0.5 pF, under 0.02 LSB.
-     - Column bench, whose windows cross phase 61 in every frame. The logic
-       testbench case is not built yet (listed).
+     - Column bench, whose windows cross phase 61 in every frame. Logic
+       testbench case window_in_write, with trims up to +12.

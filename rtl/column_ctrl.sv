@@ -178,9 +178,9 @@ module column_ctrl (
     end
 
     // Publish the result after the last detection
-    // With no rise, cmp still high means the ramp never came back above the
-    // summing load (-16), and low means it never reached it (+15). The
-    // calibration frame shows its code with valid low.
+    // With no rise, cmp still high means the ramp never fell below the
+    // summing load (-16), and low means the rising ramp never reached it
+    // (+15). The calibration frame shows its code with valid low.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             code     <= '0;

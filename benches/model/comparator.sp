@@ -1,0 +1,29 @@
+* Comparator offset against the summing load, DC
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+
+* supply and reference
+Vdd vdd 0 {vdd}
+Iref vdd iref 100n
+Xbias iref vbp vbc vcm_a vcm_w icmp iramp vdd 0 bias
+
+* core at zero operands for the comparator's common mode
+Von on 0 {vdd}
+Voff off 0 0
+Xcore vcm_a vcm_a vcm_a vcm_a vcm_w vcm_w vcm_w vcm_w vcm_a vcm_w outp outn vbp vbc
++ on off on off on off on off off on vdd 0 core
+
+* test input: outp plus the swept difference
+Vdiff diff 0 0
+Einp inp outp diff 0 1
+Xcmp inp outp cmp icmp vdd 0 comparator
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+echo "comparator: input swept through its trip point"
+dc vdiff -0.002 0.002 0.00001
+wrdata comparator.txt v(cmp) v(vdd)
+.endc
+.end

@@ -1,0 +1,30 @@
+* Summing loads of the core, DC
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+
+* supply and reference
+Vdd vdd 0 {vdd}
+Iref vdd iref 100n
+Xbias iref vbp_bias vbc vcm_a vcm_w vdd vdd vdd 0 bias
+
+* tails off, so that each load carries only the test current
+Vtails vbp vdd 0
+Von on 0 {vdd}
+Voff off 0 0
+Ip vdd outp 12n
+In vdd outn 12n
+
+Xcore vcm_a vcm_a vcm_a vcm_a vcm_w vcm_w vcm_w vcm_w vcm_a vcm_w outp outn vbp vbc
++ on off on off on off on off off on vdd 0 core
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+echo "load: current swept into each side"
+dc ip 2n 40n 1n
+wrdata load_p.txt v(outp)
+dc in 2n 40n 1n
+wrdata load_n.txt v(outn)
+.endc
+.end

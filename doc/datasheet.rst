@@ -1,0 +1,613 @@
+akasha-column datasheet
+=======================
+
+akasha-column is one column of an analog compute-in-memory array on SKY130. You
+write four activations and four signed weights into it as voltages, and it
+returns their dot product as a signed 5-bit code every 100 clock periods, which
+is 10,000 results per second at its 1 MHz clock. Each pair is multiplied by a
+subthreshold PMOS Gilbert cell, the four differential currents are summed into
+two diode-connected NMOS loads, and a single-slope converter turns the load
+voltage into the code. The first frame after every reset calibrates the
+column's zero.
+
+The column follows the analog arithmetic unit of the focal-plane processor in
+"A Multi-Processing 10 000 frames/s CMOS Image Sensor for Machine Vision"
+(Dubois, Ginhac, Paindavoine), Section IV-C.
+
+Block diagram
+-------------
+
+::
+
+    a_in[3:0] --> amem x4 --> a[3:0] --+
+    w_in[3:0] --> amem x4 --> w[3:0] --+--> gilbert x4 --> outp, outn --> load
+                                       |                     |      |
+    iref --> bias --> vbp, vbc, vcm_a, vcm_w                 |      +--> ramp reset level
+                  --> icmp, iramp                            v      |
+                                          comparator (ramp vs outp) <-- ramp (MIM, iramp)
+                                               | cmp
+    clk, rst_n --> column_ctrl (SystemVerilog) +--> drivers --> write, read, precharge, reset, down
+                                               +--> code[4:0], valid, overflow, load, trim[4:0]
+
+Every memory cell (amem) holds two sets of its operand on 0.51 pF MIM
+capacitors, so that one set is converted while you write the other. The core
+(eight memory cells, four multipliers and the loads) is drawn in Magic, and
+every figure below that involves it comes from its extracted layout.
+
+Operation
+---------
+
+Operands are voltages about the common modes vcm_a and vcm_w that the column
+puts out. A normalised operand of +1 is +50 mV, so the summed input of the
+four products runs from -4 to +4. A positive product raises outp against outn
+and gives a positive code.
+
+One frame is 100 clock periods. While load is high (phases 61 to 95) the idle
+set follows a_in and w_in, so your operands must be settled there by phase 61
+and held until phase 95. In the next frame that set is read and converted,
+and its code appears with valid high for one period at phase 83 plus trim.
+The code is held until the next one.
+
+The code is the dot product scaled by the converter, with zero at code 0. At
+tt a summed input of +4 reads +11 and -4 reads -12. For a dot product in
+normalised units, correct the code with your column's own zero and
+full-scale conversions, as the specification does: the estimated sum is
+4 (c - c_0) / (c_fs - c_0).
+
+Overflow is set with code +15 when the comparator never trips in the count
+window, and with code -16 when it stays high through the window. Inputs
+within -4.4 to +4 never overflow at the three corners.
+
+Reset and calibration
+---------------------
+
+After power-up, hold rst_n low for at least 250 us after vdd and iref are
+valid. The ramp's nA mirrors settle slowly, and at ss_cold a calibration
+lands within one code of its settled value only after 171 us of reset (see
+doc/crossing_runs.rst, ``make powerup``).
+
+The first frame after every reset is a calibration frame. Both read gates
+stay open and the precharge stays closed, so every multiplier sees exactly
+zero. The frame converts as usual, shows its code and overflow with valid low,
+and stores the code, saturated to -12 and +12, on trim[4:0]. Every later frame
+opens its count window trim periods later, so the zero conversion reads 0
+within one code. The idle set is written as usual in the calibration frame. To
+recalibrate, assert rst_n again.
+
+Timing
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Phase
+     - Action
+   * - 0
+     - pre closed, read gates open, the sets swap roles
+   * - 1
+     - pre open, read gates still open
+   * - 2 to 98
+     - read gates of the active set closed
+   * - 0 to 9, and after the count window to 99
+     - ramp held at outn
+   * - 10 to 35
+     - ramp falls 26 LSB
+   * - 49 to 80, plus trim
+     - count window, 32 periods
+   * - 83, plus trim
+     - code, overflow and valid updated, valid high for one period
+   * - 61 to 95
+     - write gates of the idle set closed, load high
+   * - 99
+     - read gates open before the next precharge
+
+Ports
+-----
+
+.. list-table:: column
+   :header-rows: 1
+   :widths: 25 15 60
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.71 to 1.89 V
+   * - iref
+     - input
+     - 100 nA reference current into the pin
+   * - a_in0 to a_in3
+     - analog input
+     - activations, vcm_a plus or minus 50 mV
+   * - w_in0 to w_in3
+     - analog input
+     - weights, vcm_w plus or minus 50 mV
+   * - vcm_a, vcm_w
+     - analog output
+     - common modes for your writer, drawing no current
+   * - wr_a, wr_b, rd_a, rd_b, pre, ramp_rst, ramp_dn
+     - input
+     - controls from column_ctrl, through the kit-cell drivers
+   * - cmp
+     - output
+     - comparator output to column_ctrl
+
+.. list-table:: column_ctrl
+   :header-rows: 1
+   :widths: 25 15 60
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - input
+     - 1 MHz conversion clock
+   * - rst_n
+     - input
+     - asynchronous reset, active low, starts a calibration frame
+   * - cmp
+     - input
+     - comparator output, synchronised inside by two registers
+   * - wr_a, wr_b, rd_a, rd_b, pre, ramp_rst, ramp_dn
+     - output
+     - gate controls, to the kit-cell drivers
+   * - code[4:0]
+     - output
+     - result, two's complement, held until the next one
+   * - valid
+     - output
+     - high for one period when code is updated, low in the calibration frame
+   * - overflow
+     - output
+     - no transition in the window (code -16 or +15)
+   * - load
+     - output
+     - the idle set is open for writing
+   * - trim[4:0]
+     - output
+     - count-window shift from the last calibration frame, two's complement
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Condition
+     - Range
+     - Corners simulated
+   * - Supply vdd
+     - 1.71 to 1.89 V
+     - 1.71 V (ss_cold), 1.8 V (tt), 1.89 V (ff_hot)
+   * - Temperature
+     - 0 to 70 C
+     - 0 C, 27 C, 70 C
+   * - Reference iref
+     - 100 nA
+     - 100 nA
+   * - Operands
+     - common mode plus or minus 50 mV
+     - up to 10% past full scale
+   * - Clock
+     - 1 MHz
+     - 1 MHz
+
+ss_cold is ss transistors with high resistors and capacitors, and ff_hot is ff
+transistors with low ones. The crossings of these ranges (fast and hot at
+1.71 V, slow transistors with fast passives and the reverse) were run once
+outside CI and are recorded in doc/crossing_runs.rst.
+
+Performance
+-----------
+
+Every figure below comes from one run of ``signoff run
+signoff/akasha_column.toml`` on this tree (2026-12-22), unless its row names
+another run. "Extracted" means that the core was simulated from its extracted
+layout and bias, ramp, comparator and drivers from their schematics, which
+are not drawn. "Schematic" means a bench of schematic cells loaded with the
+core's extracted wire capacitances. Model figures come from the real-number
+model fitted at the same corner. Mismatch rows use fixed seeds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 10 12 10 20
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - Span between the full-scale conversions, typical (function_typical)
+     - 22 to 28 codes
+     - 23
+     -
+     -
+     - extracted
+   * - Span, every corner (function_corners)
+     - 18 to 30 codes
+     - 23
+     - 24
+     - 22
+     - extracted
+   * - Span with mismatch, 5 samples (function_mismatch)
+     - 18 to 30 codes
+     -
+     - 24 to 26
+     -
+     - extracted
+   * - Worst kernel error, typical (kernels_typical)
+     - 1.5 LSB
+     - 0.88
+     -
+     -
+     - extracted
+   * - Worst kernel error, every corner (kernels_corners)
+     - 2.5 LSB
+     - 0.88
+     - 0.41
+     - 0.75
+     - extracted
+   * - Worst kernel error with mismatch, 5 samples (kernels_mismatch)
+     - 2.5 LSB
+     -
+     - 0.80 to 2.41
+     -
+     - extracted
+   * - Output offset sigma, 30 samples (offset_sigma, and its stretch row)
+     - 3 LSB (stretch 1.5 LSB)
+     - 1.29
+     -
+     -
+     - extracted
+   * - Largest two-tone spur (intermod)
+     - -25 dBc
+     - -40.1
+     - -39.2
+     - -41.3
+     - schematic
+   * - Droop over 100 us at 70 C (droop)
+     - 2 mV
+     - 0.004
+     - 0.009
+     - 0.029
+     - schematic
+   * - Analog power at 10,000 results per second (analog_power)
+     - 4 uW
+     - 1.00
+     -
+     -
+     - extracted
+   * - Logic power, routed (logic_power)
+     - 4 uW
+     - 2.54
+     -
+     -
+     - routed netlist
+   * - Analog and logic power (power goal)
+     - 4 uW
+     - 3.54
+     -
+     -
+     - extracted and routed
+   * - Model against transistors on the kernels (model_agreement)
+     - 1 LSB
+     - 0.5
+     - 0
+     - 1.0
+     - model and extracted
+   * - Integral nonlinearity, stretch (model_inl)
+     - 0.75 LSB
+     - 0.24
+     - 0.32
+     - 0.17
+     - model
+   * - Span of the fitted model (model_span, own row)
+     - 18 to 30 codes
+     - 24
+     - 24
+     - 22
+     - model
+   * - Failures of the logic testbench (logic_bench)
+     - 0
+     - 0
+     -
+     -
+     - RTL and model
+   * - Unknown outputs after reset in Icarus (logic_reset)
+     - 0
+     - 0
+     -
+     -
+     - RTL
+   * - Routing and DRC violations (flow_violations)
+     - 0
+     - 0
+     -
+     -
+     - routed netlist
+   * - Worst setup slack, slow and fast, 5% derate (setup_slack)
+     - 0 ns or more
+     - 8.64
+     -
+     -
+     - routed netlist
+   * - Worst hold slack, slow and fast, 5% derate (hold_slack)
+     - 0 ns or more
+     - 0.180
+     -
+     -
+     - routed netlist
+   * - Overflow 10% past negative full scale (overrange_negative, own row)
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted
+   * - Ramp fall per down period (ramp_fall, own row)
+     - 0.9 to 1.1 LSB
+     - 0.992
+     - 1.000
+     - 0.989
+     - schematic
+   * - Sigma of the ramp fall, 30 samples (ramp_fall_mismatch, own row)
+     - 0.03 LSB
+     - 0.020
+     -
+     -
+     - schematic
+   * - LSB spread, 30 samples (ramp_lsb_mismatch, own row)
+     - 0.03
+     - 0.020
+     -
+     -
+     - schematic
+   * - Full scale of the drawn core alone (core_full_scale, signoff/core.toml)
+     - 12 to 21 mV
+     - 16.6
+     - 16.8
+     - 16.4
+     - extracted
+
+The routed flow's slack is the worst of its slow (ss, 100 C, 1.60 V) and
+fast (ff, -40 C, 1.95 V) Liberty corners, each timed on its own. The setup
+figure is the 10 ns bound on cmp into the first synchroniser register, and
+every clocked path has about 799 ns of slack. The drawn core also passes the
+KLayout and Magic design rules with no error and matches its schematic in
+LVS (``signoff run signoff/core.toml``).
+
+Codes of the column's conversions in the same run, after its calibration
+frame:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Conversion
+     - Sum
+     - tt
+     - ss_cold
+     - ff_hot
+   * - calibration (trim)
+     - 0
+     - -2
+     - -1
+     - -2
+   * - zero
+     - 0
+     - 0
+     - 0
+     - 0
+   * - full scale
+     - 4
+     - 11
+     - 12
+     - 10
+   * - negative full scale
+     - -4
+     - -12
+     - -12
+     - -12
+   * - Sobel partial sum
+     - -1.7
+     - -5
+     - -5
+     - -5
+   * - Laplacian partial sum
+     - 1.4
+     - 4
+     - 4
+     - 4
+   * - steered to 30 degrees
+     - 1.862
+     - 6
+     - 6
+     - 5
+   * - overrange
+     - -4.4
+     - -13
+     - -13
+     - -13
+
+Power
+-----
+
+Analog power is 1.00 uW at tt over five whole frames of the column bench,
+the 100 nA reference included. The split by block comes from
+``benches/power_split.sp`` (``signoff sim signoff/crossings/datasheet.toml
+power_split --corner tt``, extracted core), which runs one frame of the
+column's controls with every block on its own supply source. Its total is
+0.95 uW, because it leaves out the writer's operand steps and the logic's
+bridges of the column bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Power at tt (uW)
+   * - reference current (100 nA from vdd)
+     - 0.18
+   * - bias
+     - 0.19
+   * - core (multiplier tails into the loads)
+     - 0.35
+   * - comparator
+     - 0.19
+   * - ramp
+     - 0.03
+   * - drivers
+     - 0.01
+   * - conversion control, routed (registers 1.65, clock tree 0.58, other cells 0.32)
+     - 2.54
+   * - total, analog from the column bench and logic from the flow
+     - 3.54
+
+The logic figure is the routed flow's report at the typical Liberty corner
+(tt, 25 C, 1.80 V), with the switching activity of the logic testbench's
+steady group (16 frames of conversions) simulated on the routed netlist.
+
+Noise
+-----
+
+ngspice has no periodic noise analysis, and its devices make no noise in a
+transient run, so the noise of this clocked circuit is only an estimate. It
+comes from ``.noise`` of the extracted core with its read nodes following
+their inputs, and of the comparator biased at its trip point
+(``make noise``, ``benches/noise.sp``), each integrated from 1 Hz to 100 MHz
+and taken in LSB with 1 LSB = 1.244 mV. The core's band is set by the loads
+and the summing-line capacitance (about 0.56 MHz), and the comparator's is
+that of its first stage (about 60 kHz), referred to its input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - core, v(outp, outn), full scale (mV rms)
+     - 0.190
+     - 0.175
+     - 0.211
+   * - comparator, input-referred (mV rms)
+     - 0.111
+     - 0.108
+     - 0.117
+   * - total (LSB rms)
+     - 0.18
+     - 0.17
+     - 0.19
+
+The estimate leaves out the ramp's current noise, which ``.noise`` cannot
+reach across the fall and the rise, and the ramp's reset kT/C of about 45 uV.
+A hand estimate puts the ramp's share at 0.1 to 0.2 mV rms, as large as the
+core's. With about 0.2 LSB rms, a conversion within 0.5 LSB of a code edge
+can read either code.
+
+The real-number model
+---------------------
+
+``model/column_analog.sv`` is a real-number SystemVerilog model of the
+column's analog blocks, and ``model/column_model_tb.sv`` runs it with the
+conversion control ``rtl/column_ctrl.sv`` itself. Each multiplier is
+I_tail tanh(alpha (v_a - o_a)) tanh(beta (v_w - o_w)), the loads are
+n U_T ln of their currents, each read node is the stored operand times the
+memory's read gain plus its pedestal, with a droop while it is read, the ramp
+falls and rises at rates that depend on the comparator's state, with steps at
+its release and turn, and the comparator trips on an offset with separate
+rise and fall delays. Its defaults are the block fits at tt.
+
+The model bench (``make model``) fits these parameters at each corner from
+five block decks in ``benches/model``: a DC sweep of every multiplier into
+the loads, a current sweep of the loads, a write and read of the memory, the
+ramp with the comparator on it at the column's phases, and a DC sweep of the
+comparator. It then runs the model and the transistor column on the same
+conversions and prints model_agreement, and the model over 161 summed inputs
+from -4 to +4 for model_inl. To run the model on your own operands, compile
+it with Icarus (``iverilog -g2012 rtl/column_ctrl.sv model/column_analog.sv
+model/column_model_tb.sv``) and give vvp a file of conversions, one line of
+four activations and four weights in normalised units each, as
+``+conversions=FILE +results=FILE``, and optionally the fits of a corner as
+``+parameters=FILE`` (the model bench writes them into its run folder as
+``kernels_parameters.txt``). ``akasha/modelrun.py`` does this from Python.
+
+Image run
+---------
+
+``make image`` fits the model at tt and runs a 16 by 16 image with a step edge
+at a different angle in each quadrant (0, 30, 60 and 135 degrees) through the
+Sobel, Laplacian and 30-degree steered masks, as four-tap partial sums (980 in
+all). Each code is compared with numpy's sum after the same two-point
+correction.
+
+In the image run of ``make image`` (model fitted at tt, 2026-12-22) the
+model's zero conversion reads 0 and its +4 conversion 12, and no partial sum
+overflows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mask
+     - Partial sums
+     - Worst error (LSB)
+     - RMS error (LSB)
+   * - Sobel
+     - 392
+     - 0.80
+     - 0.25
+   * - Laplacian
+     - 392
+     - 0.60
+     - 0.42
+   * - steered to 30 degrees
+     - 196
+     - 0.60
+     - 0.25
+   * - all
+     - 980
+     - 0.80
+     - 0.33
+
+These are model figures. The rounding of a code alone gives up to 0.5 LSB
+and about 0.29 LSB rms.
+
+Plots
+-----
+
+``make plots`` makes these from their own runs (matplotlib needed).
+
+.. figure:: transfer.png
+
+   Transfer curve: the model over 161 summed inputs at tt, with the transistor
+   column's conversions of the same run (model bench).
+
+.. figure:: kernels.png
+
+   Kernel errors after the two-point correction at the three corners
+   (column bench, extracted core).
+
+.. figure:: spectrum.png
+
+   Two-tone spectrum of one multiplier into the loads at tt (intermod bench,
+   schematic with the extracted summing-line loads).
+
+.. figure:: droop.png
+
+   Stored operands while read, at 70 C (droop bench, schematic with the
+   extracted read-node loads).
+
+.. figure:: image.png
+
+   Image run at tt: input, numpy's steered gradient after the correction, and
+   the column model's codes.
+
+.. figure:: core_layout.png
+
+   The drawn core (166.8 by 79.3 um), from ``make layout-png``.
+
+Open items
+----------
+
+OPEN_TEXT

@@ -1,0 +1,173 @@
+# Model fitting and figure tests
+
+import math
+
+import numpy as np
+import pytest
+
+from akasha import blockfit, model, modelrun
+from akasha.fitting import FitError, crossings, levenberg_marquardt, line
+from akasha.kernels import KERNELS
+
+
+def test_line_and_load_fit_known_answer():
+    current = np.geomspace(2e-9, 40e-9, 20)
+    volts = 0.04 * (np.log(current) + 28.0)
+    slope, log_is = blockfit.fit_load(current, volts)
+    assert slope == pytest.approx(0.04)
+    assert log_is == pytest.approx(-28.0)
+    with pytest.raises(FitError):
+        blockfit.fit_load(current, -volts)
+    with pytest.raises(FitError):
+        line([1.0, 1.0], [2.0, 3.0])
+
+
+def test_levenberg_marquardt_recovers_an_exponential():
+    x = np.linspace(0, 2, 30)
+    p, rms = levenberg_marquardt(lambda p: p[0] * np.exp(-p[1] * x) - 3 * np.exp(-1.5 * x), [1.0, 1.0])
+    assert p == pytest.approx([3.0, 1.5], rel=1e-6)
+    assert rms < 1e-9
+
+
+def test_multiplier_fit_recovers_its_parameters():
+    truth = []
+    for k in range(4):
+        truth += [60e-9 + 2e-9 * k, 9.0 - 0.2 * k, 8.5 + 0.1 * k, 0.2e-3 * (k - 1.5), -0.1e-3 * k]
+    truth.append(5e-12)
+    truth = np.array(truth)
+    sweep = np.linspace(-0.06, 0.06, 25)
+    a, w = [], []
+    for k in range(4):
+        for value in sweep:
+            for swept in ("a", "w"):
+                rows = (np.zeros(4), np.zeros(4))
+                rows[0][k], rows[1][k] = (value, 0.05) if swept == "a" else (0.05, value)
+                a.append(rows[0])
+                w.append(rows[1])
+    for value in sweep:
+        a.append(np.full(4, value))
+        w.append(np.full(4, -0.05))
+    a, w = np.array(a), np.array(w)
+    fit, rms = blockfit.fit_multipliers(a, w, blockfit.products(truth, a, w))
+    assert rms < 1e-13
+    assert fit[0:20:5] == pytest.approx(truth[0:20:5], rel=1e-4)
+    assert fit[1:20:5] == pytest.approx(truth[1:20:5], rel=1e-4)
+    assert fit[3:20:5] == pytest.approx(truth[3:20:5], abs=1e-7)
+
+
+def test_crossings_both_directions():
+    time = np.arange(6.0)
+    value = np.array([0.0, 2.0, 4.0, 2.0, 0.0, 2.0])
+    assert crossings(time, value, 1.0, rising=True) == pytest.approx([0.5, 4.5])
+    assert crossings(time, value, 3.0, rising=False) == pytest.approx([2.5])
+
+
+def test_read_table(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text(" time v(a)\n 0 1\n 1 2\n 2 3\n")
+    table = blockfit.read_table(path)
+    assert table["v(a)"] == pytest.approx([1, 2, 3])
+    with pytest.raises(FitError):
+        blockfit.read_table(tmp_path / "missing.txt")
+    path.write_text(" time v(a)\n 0 1\n 1\n 2 3\n")
+    with pytest.raises(FitError):
+        blockfit.read_table(path)
+
+
+def synthetic_ramp(kind, fall, fall_above, rise, rise_above, kick_fall, release_step, turn_step,
+                   outp, delay=2e-6, step=20e-9):
+    """A ramp record with known rates, steps and comparator edges."""
+    time = np.arange(0, 105e-6, step)
+    ramp = np.empty_like(time)
+    cmp = np.empty_like(time)
+    level = 0.0
+    state = level > outp
+    pending = None
+    for index, now in enumerate(time):
+        if now < blockfit.RAMP_RELEASE:
+            level = 0.0
+        else:
+            if index and time[index - 1] < blockfit.RAMP_RELEASE:
+                level += release_step
+            if now <= blockfit.RAMP_TURN:
+                level -= (fall_above if state else fall) * step / 1e-6
+            else:
+                if time[index - 1] <= blockfit.RAMP_TURN:
+                    level += turn_step
+                level += (rise_above if state else rise) * step / 1e-6
+        above = level > outp
+        if pending is None and above != state:
+            pending = now + delay
+        if pending is not None and now >= pending:
+            state = not state
+            pending = None
+            if not state:
+                level += kick_fall
+        ramp[index] = level
+        cmp[index] = 1.8 if state else 0.0
+    return {"time": time, "v(ramp)": ramp, "v(outp)": np.full_like(time, outp),
+            "v(outn)": np.zeros_like(time), "v(cmp)": cmp}
+
+
+def test_ramp_fit_recovers_rates_steps_and_kick():
+    known = dict(fall=1.24e-3, fall_above=1.27e-3, rise=1.25e-3, rise_above=1.28e-3,
+                 kick_fall=0.1e-3, release_step=0.3e-3, turn_step=-0.4e-3)
+    records = {"zero": synthetic_ramp("zero", outp=0.0, **known),
+               "positive": synthetic_ramp("positive", outp=10e-3, **known),
+               "negative": synthetic_ramp("negative", outp=-12e-3, **known)}
+    fit = blockfit.fit_ramp(records, 0.0, 1.8)
+    for name in ("fall", "fall_above", "rise", "rise_above"):
+        assert fit[name] == pytest.approx(known[name], rel=2e-3), name
+    # one 20 ns sample of the synthetic record is 25 uV of fall
+    assert fit["release_step"] == pytest.approx(known["release_step"], abs=30e-6)
+    assert fit["turn_step"] == pytest.approx(known["turn_step"], abs=0.05e-3)
+    assert fit["kick_fall"] == pytest.approx(known["kick_fall"], abs=0.02e-3)
+
+
+def test_agreement_is_the_worst_corrected_difference():
+    transistors = {"zero": 0, "full": 12, "sobel": -5, "laplacian": 4, "steered": 6}
+    # twice the gain, so every corrected model code halves
+    model_codes = {"zero": 0, "full": 24, "sobel": -10, "laplacian": 10, "steered": 12}
+    assert model.agreement(model_codes, transistors) == pytest.approx(1.0)
+    swapped = dict(model_codes, laplacian=8, steered=14)
+    assert model.agreement(swapped, transistors) == pytest.approx(1.0)
+    assert model.agreement(transistors, transistors) == 0.0
+    with pytest.raises(model.BenchError):
+        model.agreement(dict(model_codes, full=0), transistors)
+
+
+def test_integral_nonlinearity_known_bow():
+    totals, _ = model.sweep_conversions()
+    assert len(totals) == 161 and totals[0] == -4 and totals[-1] == 4
+    bow = 0.3 * np.sin(math.pi * totals / 4)
+    assert model.integral_nonlinearity(totals, 3 * totals + bow) == pytest.approx(0.3, abs=1e-3)
+    assert model.integral_nonlinearity(totals, 3 * totals - bow) == pytest.approx(0.3, abs=1e-3)
+    assert model.integral_nonlinearity(totals, 3 * totals + 1.0) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_model_results_must_be_whole(tmp_path):
+    path = tmp_path / "results.txt"
+    path.write_text("calibration -2 0 -2\nresult 0 0 0 0.1\nresult 1 11 0 11.4\n")
+    run = modelrun.read_results(path, 2)
+    assert run.trim == -2 and [item.code for item in run.results] == [0, 11]
+    with pytest.raises(modelrun.ModelError):
+        modelrun.read_results(path, 3)
+    path.write_text("calibration -2 0 -2\nresult 1 11 0 11.4\n")
+    with pytest.raises(modelrun.ModelError):
+        modelrun.read_results(path, 1)
+    path.write_text("result 0 0 0 0.1\n")
+    with pytest.raises(modelrun.ModelError):
+        modelrun.read_results(path, 1)
+
+
+def test_model_at_its_typical_fit(tmp_path):
+    # the model's own typical parameters give the transistor column's tt codes
+    image = modelrun.build(tmp_path)
+    run = modelrun.run(image, {}, model.kernel_conversions(), tmp_path, "typical")
+    codes = {entry.name: result.code for entry, result in zip(KERNELS, run.results)}
+    assert not any(result.overflow for result in run.results)
+    assert codes["zero"] == 0
+    assert 10 <= codes["full"] <= 13 and -13 <= codes["negfull"] <= -10
+    assert codes["sobel"] < 0 < codes["laplacian"] < codes["steered"]
+    with pytest.raises(modelrun.ModelError):
+        modelrun.run(image, {"no_such_parameter": 1.0}, model.kernel_conversions(), tmp_path, "bad")

@@ -33,7 +33,7 @@ Verilator, and reaches the analog blocks only through kit standard cells.
 ## Results
 
 All figures come from one run of `signoff run signoff/akasha_column.toml`
-(2026-12-21, this tree) at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.71 V,
+(2026-12-22, this tree, SIGNOFF PASS) at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.71 V,
 0 C, high R and C) and ff_hot (ff, 1.89 V, 70 C, low R and C). The core
 (memories, multipliers and loads) is simulated from its extracted layout in
 every bench that holds it. Bias, ramp, comparator and drivers are schematic,
@@ -50,13 +50,22 @@ because they are not drawn. Mismatch rows use fixed seeds.
 | Output offset sigma, 30 samples (offset_sigma) | 3 LSB | 1.29 | | | extracted core |
 | Output offset sigma, stretch | 1.5 LSB | 1.29 | | | extracted core |
 | Largest two-tone spur (intermod) | -25 dBc | -40.1 | -39.2 | -41.3 | schematic, extracted summing-line loads |
-| Droop over 100 us at 70 C (droop) | 2 mV | 0.023 | 0.019 | 0.073 | schematic, extracted read-node loads |
+| Droop over 100 us at 70 C (droop) | 2 mV | 0.004 | 0.009 | 0.029 | schematic, extracted read-node loads |
 | Analog power at 10,000 results/s (analog_power) | 4 uW | 1.00 | | | extracted core |
 | Overflow 10% past negative full scale (overrange_negative, own row) | 0 | 0 | 0 | 0 | extracted core |
 | Ramp fall per down period (ramp_fall, own row) | 0.9 to 1.1 LSB | 0.992 | 1.000 | 0.989 | schematic |
 | Sigma of the ramp fall, 30 samples (ramp_fall_mismatch, own row) | 0.03 LSB | 0.020 | | | schematic |
 | LSB spread, 30 samples (ramp_lsb_mismatch, own row) | 0.03 | 0.020 | | | schematic |
-| Logic power, model agreement, logic bench, flow | see the specification | | | | not built yet |
+| Logic power of the routed control (logic_power) | 4 uW | 2.54 | | | routed netlist, gate-level activity |
+| Analog plus logic power (power goal) | 4 uW | 3.54 | | | extracted core and routed netlist |
+| Model against transistors on the kernels (model_agreement) | 1 LSB | 0.5 | 0 | 1.0 | model and extracted core |
+| Integral nonlinearity, stretch (model_inl) | 0.75 LSB | 0.24 | 0.32 | 0.17 | model |
+| Span of the fitted model (model_span, own row) | 18 to 30 codes | 24 | 24 | 22 | model |
+| Failures of the logic testbench (logic_bench) | 0 | 0 | | | RTL and model |
+| Unknown outputs after reset in Icarus (logic_reset) | 0 | 0 | | | RTL |
+| Routing and DRC violations (flow_violations) | 0 | 0 | | | routed netlist |
+| Worst setup slack, slow and fast with 5% derate (setup_slack) | 0 ns | 8.64 | | | routed netlist |
+| Worst hold slack, slow and fast with 5% derate (hold_slack) | 0 ns | 0.180 | | | routed netlist |
 
 `signoff run signoff/core.toml` checks the drawn core on its own: zero DRC
 errors in KLayout's deck and Magic's full rules, an LVS match, and its full
@@ -80,8 +89,10 @@ In the 5 mismatch samples at ss_cold the calibration codes are 1, -2, 2, -1
 and 0, and the zero conversion reads 0 in every one of them.
 
 Kernel errors are taken after the specification's two-point correction, from
-the zero and positive full-scale conversions of the same run. What is not met
-or not built yet is listed in `signoff/pending`, which CI prints. Runs at the
+the zero and positive full-scale conversions of the same run. The model is
+fitted at each corner from block decks of the same netlists, and the flow
+times its routed netlist at its own slow and fast Liberty corners. What is
+not met yet is listed in `signoff/pending`, which CI prints. Runs at the
 crossings of the ranges and the power-up run are made with `make crossings`
 and `make powerup`, outside CI, and recorded in `doc/crossing_runs.rst`.
 
@@ -95,12 +106,12 @@ core's axis of symmetry.
 ## Getting started
 
 You need the SKY130 PDK under `PDK_ROOT` (sky130A), ngspice 45 with d_cosim,
-Verilator, Magic, Netgen, KLayout (and its Python module for the layout
-picture), GNU make, Python 3 with numpy and pytest, and the sign-off tool
-`signoff`, which judges every row of the specification. Only a run whose last
-line reads SIGNOFF PASS is signed off. Until every part is built, a run ends
-with SIGNOFF OPEN, which means that everything that failed is on the pending
-list.
+Verilator, Icarus Verilog 12 or later, Yosys and the OpenROAD flow scripts
+under `FLOW_HOME`, Magic, Netgen, KLayout (and its Python module for the
+layout picture), GNU make, Python 3 with numpy and pytest, and the sign-off
+tool `signoff`, which judges every row of the specification. Only a run whose
+last line reads SIGNOFF PASS is signed off. A run that ends with SIGNOFF OPEN
+has failed only on items listed in `signoff/pending`.
 
 Run the whole column at typical and print its codes:
 
@@ -116,7 +127,21 @@ drawn core):
 make test
 ```
 
-`.ci/run` installs the Python packages and calls `make test`.
+`.ci/run` installs the Python packages and calls `make test`. The user guide
+of the column is `doc/datasheet.rst`.
+
+Other targets, none of them run by CI:
+
+| Target | What it runs |
+|---|---|
+| `make model` | the model bench at tt: block fits, model run, transistor column, agreement |
+| `make logic` | the testbenches of the conversion control in Icarus |
+| `make flow` | the stock OpenROAD flow of the conversion control, with its slack, violations and power |
+| `make image` | the 16 by 16 edge image through the model fitted at tt |
+| `make noise` | the noise estimate of the core and the comparator from `.noise` |
+| `make plots` | the datasheet's plots in doc/ from their own runs (needs matplotlib) |
+| `make crossings`, `make powerup` | the crossing and power-up runs of doc/crossing_runs.rst |
+| `make layout`, `make layout-png` | the core's layout and its picture |
 
 ## Conversion timing
 
@@ -191,12 +216,14 @@ after 171 us, see `doc/crossing_runs.rst`).
 |---|---|
 | cells | one SPICE subcircuit a block |
 | rtl | conversion control, its d_cosim wrapper and bridges |
-| benches | ngspice decks of the specification's rows, and the generated operand stimulus |
-| akasha | measurement code: raw-file reader, code decoder, two-tone spectrum, operand table |
+| model | real-number SystemVerilog model of the column's analog blocks, and its run |
+| benches | ngspice decks of the specification's rows, the generated operand stimulus, the model's block decks (benches/model) and the Icarus testbenches of the conversion control (benches/logic) |
+| flow | configuration, constraints and post-tree script of the routed flow |
+| akasha | measurement code: raw-file reader, code decoder, two-tone spectrum, operand table, model fits and bench, image run, logic and flow benches, plots |
 | layout | Magic scripts that draw the core from the PDK's device generators, and the picture script |
 | tests | pytest cases, in tests/cases the inputs of the raw-file cases, which each test session writes into build/test_cases, and in tests/faults the planted faults |
-| signoff | sign-off configurations, the locked limits and the pending list |
-| doc | design review table, design notes, crossing and power-up runs, layout picture |
+| signoff | sign-off configurations, the locked limits and the pending list, and in signoff/crossings the configurations of runs outside CI |
+| doc | datasheet, design review table, design notes, crossing and power-up runs, plots |
 
 ## Planted faults
 
@@ -207,3 +234,5 @@ and the check named below must fail on that copy.
 |---|---|---|
 | One of the ramp's two sink units deleted | tests/faults/ramp_sink_unit_dropped.patch | ramp_fall in signoff/akasha_column.toml (fall of 0.49 to 0.50 LSB a period) |
 | An activation gate of one multiplier drawn onto a_ref | tests/faults/gilbert_gate_on_a_ref.patch | LVS in signoff/core.toml |
+| One of the ramp's two reference diode units deleted | tests/faults/ramp_reference_unit_dropped.patch | model_span in signoff/akasha_column.toml (the fitted model's span halves to 12 codes at tt, while ramp_fall still reads about 1 LSB) |
+| The first stage of the cmp synchroniser removed | tests/faults/synchroniser_stage_dropped.patch | logic_bench in signoff/akasha_column.toml (every case fails, each calibration code reads one low) |
