@@ -85,7 +85,7 @@ pytest:
 
 signoff: cosim layout
 	@echo "Open items (signoff/pending):"
-	@grep -v '^#' signoff/pending | grep -v '^$$'
+	@grep -v '^#' signoff/pending | grep -v '^$$' || echo "none"
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

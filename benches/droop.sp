@@ -1,5 +1,6 @@
 * Droop of a stored operand
 .include $ROOT/cells/amem.spice
+.include $ROOT/cells/amem_weight.spice
 .include $ROOT/cells/gilbert.spice
 .include $ROOT/cells/load.spice
 
@@ -36,12 +37,12 @@ Xdrv wr_a wr_b rd_a rd_b pre rr dn write_a write_a_b write_b write_b_b
 
 * one activation and one weight memory, loaded by their multiplier
 Xma a_in a vcm_a write_a write_a_b write_b write_b_b read_a read_a_b read_b read_b_b precharge precharge_b vdd 0 amem
-Xmw w_in w vcm_w write_a write_a_b write_b write_b_b read_a read_a_b read_b read_b_b precharge precharge_b vdd 0 amem
+Xmw w_in w vcm_w write_a write_a_b write_b write_b_b read_a read_a_b read_b read_b_b precharge precharge_b vdd 0 amem_weight
 Xg a vcm_a w vcm_w outp outn vbp vbc vdd gilbert
 Xl outp outn 0 load
 * wire loads of the drawn core's read nodes, from its extraction
-Cwa a 0 12f
-Cww w 0 8.5f
+Cwa a 0 13f
+Cww w 0 10f
 
 .control
 set num_threads=1

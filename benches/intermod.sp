@@ -20,8 +20,8 @@ Xg2 vcm_a vcm_a vcm_w vcm_w outp outn vbp vbc vdd gilbert
 Xg3 vcm_a vcm_a vcm_w vcm_w outp outn vbp vbc vdd gilbert
 Xl outp outn 0 load
 * wire loads of the drawn core's summing lines, from its extraction
-Cwp outp 0 40f
-Cwn outn 0 35f
+Cwp outp 0 48f
+Cwn outn 0 42f
 
 * next stage: the comparator on the summing load, its ramp input held at outn
 Xcmp outn outp cmp icmp vdd 0 comparator

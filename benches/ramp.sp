@@ -14,8 +14,8 @@ Xg2 vcm_a vcm_a vcm_w vcm_w outp outn vbp vbc vdd gilbert
 Xg3 vcm_a vcm_a vcm_w vcm_w outp outn vbp vbc vdd gilbert
 Xl outp outn 0 load
 * wire loads of the drawn core's summing lines, from its extraction
-Cwp outp 0 40f
-Cwn outn 0 35f
+Cwp outp 0 48f
+Cwn outn 0 42f
 
 * controls through the kit drivers, reset until 10 us and then a fall of 36
 * periods, ten more than the column's, so that the sink is seen down to about

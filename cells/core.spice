@@ -9,10 +9,10 @@ Xma2 a_in2 a2 vcm_a write_a write_a_b write_b write_b_b read_a read_a_b read_b r
 Xma3 a_in3 a3 vcm_a write_a write_a_b write_b write_b_b read_a read_a_b read_b read_b_b precharge precharge_b vdd vss amem
 
 * weight memories
-Xmw0 w_in0 w0 vcm_w write_a write_a_b write_b write_b_b read_a read_a_b read_b read_b_b precharge precharge_b vdd vss amem
-Xmw1 w_in1 w1 vcm_w write_a write_a_b write_b write_b_b read_a read_a_b read_b read_b_b precharge precharge_b vdd vss amem
-Xmw2 w_in2 w2 vcm_w write_a write_a_b write_b write_b_b read_a read_a_b read_b read_b_b precharge precharge_b vdd vss amem
-Xmw3 w_in3 w3 vcm_w write_a write_a_b write_b write_b_b read_a read_a_b read_b read_b_b precharge precharge_b vdd vss amem
+Xmw0 w_in0 w0 vcm_w write_a write_a_b write_b write_b_b read_a read_a_b read_b read_b_b precharge precharge_b vdd vss amem_weight
+Xmw1 w_in1 w1 vcm_w write_a write_a_b write_b write_b_b read_a read_a_b read_b read_b_b precharge precharge_b vdd vss amem_weight
+Xmw2 w_in2 w2 vcm_w write_a write_a_b write_b write_b_b read_a read_a_b read_b read_b_b precharge precharge_b vdd vss amem_weight
+Xmw3 w_in3 w3 vcm_w write_a write_a_b write_b write_b_b read_a read_a_b read_b read_b_b precharge precharge_b vdd vss amem_weight
 
 * multipliers
 Xg0 a0 vcm_a w0 vcm_w outp outn vbp vbc vdd gilbert

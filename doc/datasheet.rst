@@ -29,8 +29,9 @@ Block diagram
     clk, rst_n --> column_ctrl (SystemVerilog) +--> drivers --> write, read, precharge, reset, down
                                                +--> code[4:0], valid, overflow, load, trim[4:0]
 
-Every memory cell (amem) holds two sets of its operand on 0.51 pF MIM
-capacitors, so that one set is converted while you write the other. The core
+Every memory cell holds two sets of its operand on MIM capacitors (0.51 pF a
+set for an activation, 1.53 pF for a weight), so that one set is converted
+while you write the other. The core
 (eight memory cells, four multipliers and the loads) is drawn in Magic, and
 every figure below that involves it comes from its extracted layout.
 
@@ -49,7 +50,7 @@ and its code appears with valid high for one period at phase 83 plus trim.
 The code is held until the next one.
 
 The code is the dot product scaled by the converter, with zero at code 0. At
-tt a summed input of +4 reads +11 and -4 reads -12. For a dot product in
+tt a summed input of +4 reads +12 and -4 reads -12. For a dot product in
 normalised units, correct the code with your column's own zero and
 full-scale conversions, as the specification does: the estimated sum is
 4 (c - c_0) / (c_fs - c_0).
@@ -223,57 +224,57 @@ model fitted at the same corner. Mismatch rows use fixed seeds.
      - Source
    * - Span between the full-scale conversions, typical (function_typical)
      - 22 to 28 codes
-     - 23
+     - 24
      -
      -
      - extracted
    * - Span, every corner (function_corners)
      - 18 to 30 codes
-     - 23
      - 24
-     - 22
+     - 24
+     - 23
      - extracted
    * - Span with mismatch, 5 samples (function_mismatch)
      - 18 to 30 codes
      -
-     - 24 to 26
+     - 24 to 25
      -
      - extracted
    * - Worst kernel error, typical (kernels_typical)
      - 1.5 LSB
-     - 0.88
+     - 0.41
      -
      -
      - extracted
    * - Worst kernel error, every corner (kernels_corners)
      - 2.5 LSB
-     - 0.88
      - 0.41
-     - 0.75
+     - 0.41
+     - 0.33
      - extracted
    * - Worst kernel error with mismatch, 5 samples (kernels_mismatch)
      - 2.5 LSB
      -
-     - 0.80 to 2.41
+     - 0.41 to 1.41
      -
      - extracted
    * - Output offset sigma, 30 samples (offset_sigma, and its stretch row)
      - 3 LSB (stretch 1.5 LSB)
-     - 1.29
+     - 1.22
      -
      -
      - extracted
    * - Largest two-tone spur (intermod)
      - -25 dBc
-     - -40.1
-     - -39.2
-     - -41.3
+     - -39.9
+     - -38.9
+     - -41.2
      - schematic
    * - Droop over 100 us at 70 C (droop)
      - 2 mV
+     - 0.010
      - 0.004
-     - 0.009
-     - 0.029
+     - 0.042
      - schematic
    * - Analog power at 10,000 results per second (analog_power)
      - 4 uW
@@ -295,21 +296,21 @@ model fitted at the same corner. Mismatch rows use fixed seeds.
      - extracted and routed
    * - Model against transistors on the kernels (model_agreement)
      - 1 LSB
-     - 0.5
      - 0
-     - 1.0
+     - 0
+     - 0
      - model and extracted
    * - Integral nonlinearity, stretch (model_inl)
      - 0.75 LSB
-     - 0.24
-     - 0.32
-     - 0.17
+     - 0.25
+     - 0.34
+     - 0.18
      - model
    * - Span of the fitted model (model_span, own row)
      - 18 to 30 codes
      - 24
      - 24
-     - 22
+     - 23
      - model
    * - Failures of the logic testbench (logic_bench)
      - 0
@@ -367,9 +368,9 @@ model fitted at the same corner. Mismatch rows use fixed seeds.
      - schematic
    * - Full scale of the drawn core alone (core_full_scale, signoff/core.toml)
      - 12 to 21 mV
-     - 16.6
      - 16.8
-     - 16.4
+     - 16.9
+     - 16.7
      - extracted
 
 The routed flow's slack is the worst of its slow (ss, 100 C, 1.60 V) and
@@ -402,9 +403,9 @@ frame:
      - 0
    * - full scale
      - 4
-     - 11
      - 12
-     - 10
+     - 12
+     - 11
    * - negative full scale
      - -4
      - -12
@@ -428,7 +429,7 @@ frame:
    * - overrange
      - -4.4
      - -13
-     - -13
+     - -14
      - -13
 
 Power
@@ -475,7 +476,7 @@ ngspice has no periodic noise analysis, and its devices make no noise in a
 transient run, so the noise of this clocked circuit is only an estimate. It
 comes from ``.noise`` of the extracted core with its read nodes following
 their inputs, and of the comparator biased at its trip point
-(``make noise``, ``benches/noise.sp``), each integrated from 1 Hz to 100 MHz
+(``make noise`` on 2026-12-22, ``benches/noise.sp``), each integrated from 1 Hz to 100 MHz
 and taken in LSB with 1 LSB = 1.244 mV. The core's band is set by the loads
 and the summing-line capacitance (about 0.56 MHz), and the comparator's is
 that of its first stage (about 60 kHz), referred to its input.
@@ -488,16 +489,16 @@ that of its first stage (about 60 kHz), referred to its input.
      - ss_cold
      - ff_hot
    * - core, v(outp, outn), full scale (mV rms)
-     - 0.190
-     - 0.175
-     - 0.211
+     - 0.189
+     - 0.174
+     - 0.210
    * - comparator, input-referred (mV rms)
      - 0.111
      - 0.108
      - 0.117
    * - total (LSB rms)
      - 0.18
-     - 0.17
+     - 0.16
      - 0.19
 
 The estimate leaves out the ramp's current noise, which ``.noise`` cannot
@@ -555,20 +556,20 @@ overflows.
      - RMS error (LSB)
    * - Sobel
      - 392
-     - 0.80
+     - 0.60
      - 0.25
    * - Laplacian
      - 392
      - 0.60
-     - 0.42
+     - 0.46
    * - steered to 30 degrees
      - 196
      - 0.60
-     - 0.25
+     - 0.27
    * - all
      - 980
-     - 0.80
-     - 0.33
+     - 0.60
+     - 0.35
 
 These are model figures. The rounding of a code alone gives up to 0.5 LSB
 and about 0.29 LSB rms.
@@ -605,9 +606,18 @@ Plots
 
 .. figure:: core_layout.png
 
-   The drawn core (166.8 by 79.3 um), from ``make layout-png``.
+   The drawn core (182.8 by 151.7 um), from ``make layout-png``.
 
 Open items
 ----------
 
-OPEN_TEXT
+Every row of the specification is met at the three corners, and
+``signoff run`` ends in SIGNOFF PASS on both configurations, so
+``signoff/pending`` lists nothing. The runs at the crossings of the ranges
+and after power-up are recorded in doc/crossing_runs.rst. Keep in mind:
+
+* The noise figures are estimates from ``.noise``, and leave out the ramp.
+* At ss transistors with low resistors and capacitors the span comes to 19 to
+  20 codes, close to the 18 of function_corners.
+* The model reads one code off the transistors wherever a trip lies within a
+  few hundredths of a period of a clock edge (see the design notes).

@@ -253,6 +253,10 @@ ramp benches, which hold single multipliers and memories on the schematic,
 now load those nodes with the extracted values. With the first-cut ramp the
 column's six codes at tt were the same on the schematic and on the first
 drawn version of the core (``signoff sim signoff/akasha_column.toml column --corner tt``).
+With the 4/4 weight pairs the extracted core gives 47.9 fF on outp, 42.1 fF on
+outn, 12.8 fF on an activation read node and 10.2 fF on a weight read node,
+counting every other net as ground. Counted that way the earlier layout gave
+45.9, 40.2, 12.6 and 8.55 fF, so the benches now use 48, 42, 13 and 10 fF.
 
 Load pair split for a common-centroid layout
 --------------------------------------------
@@ -290,8 +294,16 @@ activation pairs. This is an estimate, not a run. A 4/4 weight pair would
 halve that term, but its gate capacitance would lower the memory's read gain
 by about 8% and take the typical span below 22 codes, so it needs larger
 storage capacitors as well. At the crossings ff_hot at 1.71 V and
-ff_hot_caphigh (``make crossings``) the same sample reads 2.88 and 2.95 LSB,
-over the limit, which is listed in signoff/pending.
+ff_hot_caphigh (``make crossings``) the same sample read 2.88 and 2.95 LSB,
+over the limit.
+
+The weight pairs are now 4/4, and each weight memory (cell amem_weight) holds
+three storage units a set, which keeps its read gain at 0.98 against the
+larger gate. The core grew from 166.8 by 79.3 um to 182.8 by 151.7 um. On the
+extracted core kernels_mismatch reads 0.41 to 1.41 LSB at ss_cold, and the
+worst sample at the crossings reads 1.88 LSB at ff_hot at 1.71 V and 1.48 LSB
+at ff_hot_caphigh (doc/crossing_runs.rst, where the schematic runs that came
+first are recorded).
 
 Model block decks run without the kit's compatibility mode
 ----------------------------------------------------------
@@ -339,8 +351,8 @@ positive product and 44.9 mV beside a negative one (a run of the column
 bench with the read nodes saved, extracted core). The memory deck reads its
 gains beside products of one sign, so the model's full-scale output is about
 2% above the transistors' at tt, and its positive full-scale code reads 12
-against 11. That gives the 0.5 LSB of model_agreement at tt. It is not
-mended.
+against 11. That gives the 0.5 LSB of model_agreement at tt on the core with
+2/2 weight pairs.
 
 At ff_hot the model's comparator trips within 0.25 of a period of the
 transistors' in every conversion. The Laplacian conversion's transistor trip
@@ -348,7 +360,10 @@ lies 0.008 of a period after a clock edge and the model's 0.07 before it, so
 the model reads one code lower there and model_agreement reads 1.0 LSB, at
 its limit. With a trip this close to an edge, a model error of a hundredth of
 a period already moves the code, so no refinement of the fits can be counted
-on to remove it.
+on to remove it. Neither effect was mended in the model. On the core as now
+drawn, with 4/4 weight pairs and the larger weight storage, the model and
+the transistors read the same codes at all three corners, and
+model_agreement reads 0 LSB (``signoff run signoff/akasha_column.toml``).
 
 Logic power above the plan
 --------------------------

@@ -8,8 +8,8 @@ set amem(p_y) 3.5
 set amem(mid_y) 2.1
 set amem(ntap_y) 4.9
 set amem(cb_y) 13.8
-set amem(ca_y) 31.4
-set amem(top) 39.6
+set amem(unit_pitch) 17.6
+set amem(plate_margin) 8.2
 set amem(track) 0.4
 set amem(left_track) 0.65
 foreach k {0 1 2 3 4} {
@@ -28,6 +28,23 @@ proc pfet_track {k} {
     return [expr {$amem(g$k) + $amem(track)}]
 }
 
+# Find the heights of a set's storage units, B below A
+proc amem_units {plate units} {
+    global amem
+    set first [expr {$plate == "cb" ? 0 : $units}]
+    set ys {}
+    for {set k 0} {$k < $units} {incr k} {
+        lappend ys [expr {$amem(cb_y) + ($first + $k) * $amem(unit_pitch)}]
+    }
+    return $ys
+}
+
+# Find the top edge over the upper set
+proc amem_top {units} {
+    global amem
+    return [expr {[lindex [amem_units ca $units] end] + $amem(plate_margin)}]
+}
+
 # List the pin stubs that the core meets at the bottom edge
 proc amem_stubs {} {
     global amem
@@ -37,12 +54,13 @@ proc amem_stubs {} {
         wr_b_b [pfet_track 2] rd_b_b [pfet_track 3] \
         pre_b [pfet_track 4] \
         out [expr {$amem(g3) - $amem(track)}] vcm [expr {$amem(g4) - $amem(track)}] \
-        vdd 0.35 vss $amem(width)]
+        vdd 0.35 vss [expr {$amem(width) - 0.2}]]
 }
 
-proc draw_amem {} {
+proc draw_amem {cell units} {
     global amem
-    edit amem
+    edit $cell
+    set top [amem_top $units]
     set nfet sky130_fd_pr__nfet_01v8
     set pfet sky130_fd_pr__pfet_01v8
     set small {w 0.42 l 0.15 nf 1 guard 0}
@@ -51,9 +69,16 @@ proc draw_amem {} {
     set my $amem(mid_y)
     set sd [sd_x 0.15]
 
-    # Place the storage capacitors, top plate on metal4
-    device XCb sky130_fd_pr__cap_mim_m3_1 $amem(cap_x) $amem(cb_y) w 16 l 16
-    device XCa sky130_fd_pr__cap_mim_m3_1 $amem(cap_x) $amem(ca_y) w 16 l 16
+    # Place the storage units, top plate on metal4, a set's units one over
+    # another
+    foreach plate {cb ca} prefix {XCb XCa} {
+        set k 1
+        foreach y [amem_units $plate $units] {
+            set name [expr {$units == 1 ? $prefix : "$prefix$k"}]
+            device $name sky130_fd_pr__cap_mim_m3_1 $amem(cap_x) $y w 16 l 16
+            incr k
+        }
+    }
 
     # Place the gates: read A, write A, write B, read B, precharge
     set names {{XMran XMrap} {XMwan XMwap} {XMwbn XMwbp} {XMrbn XMrbp} {XMpn XMpp}}
@@ -126,14 +151,15 @@ proc draw_amem {} {
     # Take in up to the top edge, under the capacitors
     set track [expr {$amem(g1) - $amem(track)}]
     via1 $track $bridge(1)
-    wire m1 0.2 $track $bridge(1) $track $amem(top)
+    wire m1 0.2 $track $bridge(1) $track $top
 
     # Take each storage node up a gap and through metal3 to its top plate.
     # The stacks stand outside the plates, because metal3 must keep 1.34 um
     # from a MIM that it does not belong to.
     foreach plate {cb ca} k {2 0} {
         set track [expr {$amem(g$k) - $amem(track)}]
-        set y $amem(${plate}_y)
+        set ys [amem_units $plate $units]
+        set y [lindex $ys 0]
         via1 $track $bridge($k)
         wire m1 0.2 $track $bridge($k) $track [expr {$y - 0.7}]
         via1 $track [expr {$y - 0.7}]
@@ -142,6 +168,12 @@ proc draw_amem {} {
         wire m3 0.4 0.45 [expr {$y - 0.7}] 0.45 $y
         via3 0.45 $y
         rect m4 0.25 [expr {$y - 0.5}] [expr {$amem(cap_x) - 8.2}] [expr {$y + 0.5}]
+
+        # Join the set's top plates across the gaps between units
+        if {$units > 1} {
+            set plate_x [expr {$amem(cap_x) - 0.73}]
+            wire m4 2.0 $plate_x $y $plate_x [lindex $ys end]
+        }
     }
 
     # Draw the substrate and well taps across the cell
@@ -155,10 +187,10 @@ proc draw_amem {} {
     set vss_x [expr {$amem(width) - 0.2}]
     wire m1 0.3 0.35 0 0.35 $amem(ntap_y)
     mcon 0.35 $amem(ntap_y)
-    wire m1 0.4 $vss_x 0 $vss_x $amem(top)
+    wire m1 0.4 $vss_x 0 $vss_x $top
     mcon $vss_x $my
-    foreach plate {cb ca} {
-        set y [expr {$amem(${plate}_y) - 3.0}]
+    foreach y_unit [concat [amem_units cb $units] [amem_units ca $units]] {
+        set y [expr {$y_unit - 3.0}]
         via1 $vss_x $y
         set x [expr {$amem(cap_x) + 7.9}]
         via2 $x $y
@@ -169,6 +201,6 @@ proc draw_amem {} {
     foreach {net x} [amem_stubs] {
         pin $net m1 $x 0.1
     }
-    pin in m1 [expr {$amem(g1) - $amem(track)}] [expr {$amem(top) - 0.1}]
-    save amem
+    pin in m1 [expr {$amem(g1) - $amem(track)}] [expr {$top - 0.1}]
+    save $cell
 }

@@ -15,8 +15,8 @@ set core(load_y) 0.0
 set core(outn_y) [expr {$core(load_y) + $load(top) + 1.0}]
 set core(outp_y) [expr {$core(outn_y) + 1.0}]
 set core(gilbert_y) [expr {$core(outp_y) + 1.0}]
-set core(jog_y) [expr {$core(gilbert_y) + 15.0}]
-set core(lines_y) [expr {$core(gilbert_y) + 15.8}]
+set core(jog_y) [expr {$core(gilbert_y) + $gilbert(top) + 0.8}]
+set core(lines_y) [expr {$core(gilbert_y) + $gilbert(top) + 1.6}]
 set core(amem_y) [expr {$core(lines_y) + 11.6}]
 
 # Control and supply lines, by height over the first and width
@@ -66,8 +66,9 @@ proc tie {x y_from net} {
     via1 $x $line($net)
 }
 
-puts "layout: drawing amem, gilbert and load"
-draw_amem
+puts "layout: drawing amem, amem_weight, gilbert and load"
+draw_amem amem 1
+draw_amem amem_weight 3
 draw_gilbert
 draw_load
 puts "layout: drawing core"
@@ -79,7 +80,7 @@ foreach k {0 1 2 3} {
     set activation [slice_x $k 0]
     set weight [slice_x $k $core(slice)]
     place amem Xma$k $activation $core(amem_y) $flip
-    place amem Xmw$k $weight $core(amem_y) [expr {!$flip}]
+    place amem_weight Xmw$k $weight $core(amem_y) [expr {!$flip}]
     place gilbert Xg$k $activation $core(gilbert_y) $flip
 }
 place load Xl [expr {$core(centre) - $load(width) / 2.0}] $core(load_y) 0
@@ -116,10 +117,17 @@ foreach k {0 1 2 3} {
     set w_x [slice_x $k [expr {$core(slice) - $out_local}]]
     foreach x [list $a_x $w_x] gate [list [slice_x $k [dict get $stubs a]] [slice_x $k [dict get $stubs w]]] {
         wire m1 0.3 $x $core(jog_y) $x $core(amem_y)
+        wire m1 0.3 $gate $gilbert_top $gate $core(jog_y)
+
+        # Make a short jog on metal1, because two vias would crowd each other
+        if {abs($x - $gate) < 1.0} {
+            rect m1 [expr {min($x, $gate) - 0.15}] [expr {$core(jog_y) - 0.15}] \
+                [expr {max($x, $gate) + 0.15}] [expr {$core(jog_y) + 0.15}]
+            continue
+        }
         via1 $x $core(jog_y)
         via1 $gate $core(jog_y)
         wire m2 0.3 $x $core(jog_y) $gate $core(jog_y)
-        wire m1 0.3 $gate $gilbert_top $gate $core(jog_y)
     }
 
     # Tie the multiplier pins to their lines
@@ -139,9 +147,9 @@ foreach k {0 1 2 3} {
 
     # Label the operand inputs at the top edge
     set in_local [expr {$amem(g1) - $amem(track)}]
-    set top [expr {$core(amem_y) + $amem(top)}]
-    foreach memory {a w} local [list $in_local [expr {$core(slice) - $in_local}]] {
+    foreach memory {a w} local [list $in_local [expr {$core(slice) - $in_local}]] units {1 3} {
         set x [slice_x $k $local]
+        set top [expr {$core(amem_y) + [amem_top $units]}]
         wire m1 0.2 $x [expr {$top - 0.6}] $x $top
         pin ${memory}_in$k m1 $x [expr {$top - 0.1}]
     }

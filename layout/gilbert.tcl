@@ -1,20 +1,23 @@
 # Gilbert multiplier
 
-set gilbert(width) 41.2
+set gilbert(width) 45.2
 set gilbert(centre) 20.6
+set gilbert(ring) 44.2
 set gilbert(q_y) 6.0
-set gilbert(w_y) 11.0
-set gilbert(top) 14.2
+set gilbert(w_y) 12.0
+set gilbert(ring_top) 15.4
+set gilbert(top) 16.2
 set gilbert(pitch) 5.6
-set gilbert(w_pitch) 3.6
-set gilbert(cascode) 29.1
-set gilbert(tail_source) 35.0
+set gilbert(w_pitch) 5.6
+set gilbert(cascode) 33.1
+set gilbert(tail_source) 39.0
 
-# List the stubs that the core meets at the top and bottom edges
+# List the stubs that the core meets at the top and bottom edges. The a line
+# rises between the weight pair and its left dummy.
 proc gilbert_stubs {} {
     global gilbert
     set c $gilbert(centre)
-    return [list a [expr {$c - 3 * $gilbert(pitch) / 2.0}] a_ref 9.4 \
+    return [list a [expr {$c - $gilbert(pitch)}] a_ref 9.4 \
         w [expr {$c - $gilbert(w_pitch) / 2.0}] w_ref [expr {$c + $gilbert(w_pitch) / 2.0}] \
         vbc $gilbert(cascode) vbp $gilbert(tail_source) vdd 1.0]
 }
@@ -77,7 +80,7 @@ proc draw_gilbert {} {
     wire m1 0.3 $outn_x 0 $outn_x 1.6
 
     # Tie the dummies' gates and sides to the well ring
-    foreach x [list $d0 $d1] edge {1.0 40.2} {
+    foreach x [list $d0 $d1] edge [list 1.0 $gilbert(ring)] {
         rect m1 [expr {$x - $sd - 0.115}] [expr {$qy + 1.9}] [expr {$x + $sd + 0.115}] [expr {$qy + $pad + 0.115}]
         rect m1 [expr {$x - $sd - 0.115}] [expr {$qy - 0.15}] [expr {$x + $sd + 0.115}] [expr {$qy + 0.15}]
         wire m1 0.3 $edge $qy $x $qy
@@ -89,17 +92,17 @@ proc draw_gilbert {} {
     set w2 [expr {$c + $gilbert(w_pitch) / 2.0}]
     set wd0 [expr {$w1 - $gilbert(w_pitch)}]
     set wd1 [expr {$w2 + $gilbert(w_pitch)}]
-    device XMdummy2 $lvt $wd0 $wy w 2 l 2 {*}$up
-    device XMw1 $lvt $w1 $wy w 2 l 2 {*}$up
-    device XMw2 $lvt $w2 $wy w 2 l 2 {*}$up
-    device XMdummy3 $lvt $wd1 $wy w 2 l 2 {*}$up
+    device XMdummy2 $lvt $wd0 $wy w 4 l 4 {*}$up
+    device XMw1 $lvt $w1 $wy w 4 l 4 {*}$up
+    device XMw2 $lvt $w2 $wy w 4 l 4 {*}$up
+    device XMdummy3 $lvt $wd1 $wy w 4 l 4 {*}$up
     set mc $gilbert(cascode)
     set mt $gilbert(tail_source)
     device XMc $lvt $mc $wy w 1 l 2 {*}$up
     device XMt sky130_fd_pr__pfet_01v8 $mt $wy w 1 l 8 {*}$up
 
     # Join the tail from the pair to the cascode on metal2, over the dummy
-    rect m1 [expr {$c - 0.77}] [expr {$wy - 0.5}] [expr {$c + 0.77}] [expr {$wy + 0.5}]
+    rect m1 [expr {$c - 0.77}] [expr {$wy - 1.2}] [expr {$c + 0.77}] [expr {$wy + 1.2}]
     set mc_left [expr {$mc - [sd_x 2]}]
     set tail_y [expr {$wy + 0.3}]
     via1 $c $tail_y
@@ -108,12 +111,12 @@ proc draw_gilbert {} {
 
     # Join the cascode to the tail source, and the tail source to the ring
     rect m1 [expr {$mc + [sd_x 2] - 0.115}] [expr {$wy - 0.4}] [expr {$mt - [sd_x 8] + 0.115}] [expr {$wy + 0.4}]
-    wire m1 0.3 [expr {$mt + [sd_x 8]}] $wy 40.2 $wy
+    wire m1 0.3 [expr {$mt + [sd_x 8]}] $wy $gilbert(ring) $wy
 
     # Take x1 and x2 up from the quad to the pair on metal2, under the tail
     set x1_x [expr {($a1 + $a2) / 2.0 - 0.2}]
     set x2_x [expr {($a3 + $a4) / 2.0 + 0.6}]
-    foreach x [list $x1_x $x2_x] strip [list [expr {$w1 - [sd_x 2]}] [expr {$w2 + [sd_x 2]}]] {
+    foreach x [list $x1_x $x2_x] strip [list [expr {$w1 - $sd}] [expr {$w2 + $sd}]] {
         set y [expr {$wy - 0.6}]
         via1 $x [expr {$qy + 1.0}]
         wire m2 0.3 $x [expr {$qy + 1.0}] $x $y
@@ -122,12 +125,11 @@ proc draw_gilbert {} {
     }
 
     # Tie the weight dummies' gates and sides up to the top of the ring
-    set wsd [sd_x 2]
-    set wpad [expr {$wy + [pad_y $lvt 2]}]
+    set wpad [expr {$wy + $pad}]
     foreach x [list $wd0 $wd1] {
-        rect m1 [expr {$x - $wsd - 0.115}] [expr {$wy + 0.9}] [expr {$x + $wsd + 0.115}] [expr {$wpad + 0.115}]
-        wire m1 0.3 $x $wpad $x 13.4
-        mcon $x 13.4
+        rect m1 [expr {$x - $sd - 0.115}] [expr {$wy + 1.9}] [expr {$x + $sd + 0.115}] [expr {$wpad + 0.115}]
+        wire m1 0.3 $x $wpad $x $gilbert(ring_top)
+        mcon $x $gilbert(ring_top)
     }
 
     # Take the gates up to the top edge
@@ -141,7 +143,7 @@ proc draw_gilbert {} {
                 wire m1 0.23 $x [expr {$qy - $pad}] $a2 [expr {$qy - $pad}]
             }
             w - w_ref {
-                wire m1 0.3 $x [expr {$wy + [pad_y $lvt 2]}] $x $gilbert(top)
+                wire m1 0.3 $x $wpad $x $gilbert(top)
             }
             vbc - vbp {
                 wire m1 0.3 $x [expr {$wy + [pad_y $lvt 1]}] $x $gilbert(top)
@@ -151,18 +153,20 @@ proc draw_gilbert {} {
 
     # Draw the well ring, with metal1 on the sides only so that the gate
     # lines can cross the top
-    tap n 0.83 2.03 1.17 13.57
-    tap n 40.03 2.03 40.37 13.57
-    tap n 0.83 2.03 40.37 2.37
-    tap n 0.83 13.23 40.37 13.57
-    foreach x {1.0 40.2} {
-        wire m1 0.3 $x 2.2 $x 13.4
-        for {set y 2.6} {$y < 13.2} {set y [expr {$y + 1.0}]} {
+    set right $gilbert(ring)
+    set ring_top $gilbert(ring_top)
+    tap n 0.83 2.03 1.17 [expr {$ring_top + 0.17}]
+    tap n [expr {$right - 0.17}] 2.03 [expr {$right + 0.17}] [expr {$ring_top + 0.17}]
+    tap n 0.83 2.03 [expr {$right + 0.17}] 2.37
+    tap n 0.83 [expr {$ring_top - 0.17}] [expr {$right + 0.17}] [expr {$ring_top + 0.17}]
+    foreach x [list 1.0 $right] {
+        wire m1 0.3 $x 2.2 $x $ring_top
+        for {set y 2.6} {$y < $ring_top - 0.2} {set y [expr {$y + 1.0}]} {
             mcon $x $y
         }
     }
-    wire m1 0.3 1.0 13.4 1.0 $gilbert(top)
-    rect nwell 0 1.7 $gilbert(width) 13.9
+    wire m1 0.3 1.0 $ring_top 1.0 $gilbert(top)
+    rect nwell 0 1.7 $gilbert(width) [expr {$ring_top + 0.5}]
 
     # Label the ports, for checking the cell on its own
     foreach {net x} [gilbert_stubs] {

@@ -30,16 +30,16 @@ module column_analog (
 
     // memory: read node = g * stored + o, then a steady droop
     real read_gain_a = 0.901;
-    real read_gain_w = 0.970;
-    real read_offset_a = -0.87e-3;
-    real read_offset_w = -1.05e-3;
-    real droop_a = 7.9;                 // V/s while reading
-    real droop_w = 1.3;
+    real read_gain_w = 0.977;
+    real read_offset_a = -0.90e-3;
+    real read_offset_w = -0.42e-3;
+    real droop_a = 7.6;                 // V/s while reading
+    real droop_w = 0.28;
 
     // multipliers: delta_i = i_tail tanh(alpha (a - oa)) tanh(beta (w - ow))
-    real i_tail [4] = '{62.9e-9, 62.9e-9, 62.9e-9, 62.9e-9};
+    real i_tail [4] = '{62.8e-9, 62.8e-9, 62.8e-9, 62.8e-9};
     real alpha [4] = '{8.91, 8.91, 8.91, 8.91};
-    real beta [4] = '{8.73, 8.73, 8.73, 8.73};
+    real beta [4] = '{8.84, 8.84, 8.84, 8.84};
     real offset_a [4] = '{0.0, 0.0, 0.0, 0.0};
     real offset_w [4] = '{0.0, 0.0, 0.0, 0.0};
     real offset_i = 0.0;
@@ -49,25 +49,25 @@ module column_analog (
     real slope_n = 39.88e-3;
     real log_is_p = -28.28;             // ln of i_s in A
     real log_is_n = -28.28;
-    real i_sum = 209.5e-9;
+    real i_sum = 209.4e-9;
 
     // ramp: volts per period with cmp low and with cmp high, steps at the
     // reset release and at the turn, and the charge that the comparator
     // kicks into the ramp as it switches
-    real fall = 1.243e-3;
-    real fall_above = 1.243e-3;
-    real rise = 1.253e-3;
-    real rise_above = 1.253e-3;
-    real kick_fall = 0.0;
-    real kick_rise = 0.0;
-    real rise_slope = 0.37e-3;          // change of rise per volt above outn
-    real release_step = 0.07e-3;
-    real turn_step = -0.35e-3;
+    real fall = 1.244e-3;
+    real fall_above = 1.271e-3;
+    real rise = 1.242e-3;
+    real rise_above = 1.263e-3;
+    real kick_fall = 0.006e-3;
+    real kick_rise = 0.015e-3;
+    real rise_slope = -0.18e-3;         // change of rise per volt above outn
+    real release_step = 0.16e-3;
+    real turn_step = -0.37e-3;
 
     // comparator: offset on outp, delays in ns from the crossing
     real cmp_offset = -0.88e-3;
-    real delay_rise = 2050.0;
-    real delay_fall = 1980.0;
+    real delay_rise = 2045.0;
+    real delay_fall = 1976.0;
 
     real stored_a [2][4];
     real stored_w [2][4];

@@ -57,7 +57,7 @@ module column_ctrl_tb;
 
     // Sums converted through the model, and the codes they must give: zero
     // on zero after calibration, monotonic, odd within one code, and a full
-    // scale of 10 to 14 codes (11 and -12 at tt on transistors)
+    // scale of 10 to 14 codes (12 and -12 at tt on transistors)
     localparam int  MODEL_SUMS = 9;
     localparam real UNIT = 0.05;
     real model_sums[MODEL_SUMS] = '{0.0, -4.0, -3.0, -2.0, -1.0, 1.0, 2.0, 3.0, 4.0};

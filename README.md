@@ -25,7 +25,8 @@ clk, rst_n --> column_ctrl (SystemVerilog) +--> drivers --> write, read, prechar
 ```
 
 Every analog block is a hand-written SPICE subcircuit in `cells/`. `core`
-holds the eight memory cells, the four multipliers and the loads, and `column`
+holds the eight memory cells (amem for the activations, amem_weight with three
+times the storage for the weights), the four multipliers and the loads, and `column`
 holds bias, core, ramp, comparator and the kit-cell drivers. The conversion
 control is `rtl/column_ctrl.sv`, which runs inside ngspice through d_cosim and
 Verilator, and reaches the analog blocks only through kit standard cells.
@@ -41,16 +42,16 @@ because they are not drawn. Mismatch rows use fixed seeds.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| Span between full-scale conversions (function_typical) | 22 to 28 codes at tt | 23 | | | extracted core |
-| Span between full-scale conversions (function_corners) | 18 to 30 codes | 23 | 24 | 22 | extracted core |
-| Span with mismatch, 5 samples (function_mismatch) | 18 to 30 codes | | 24 to 26 | | extracted core |
-| Worst kernel error (kernels_typical) | 1.5 LSB at tt | 0.88 | | | extracted core |
-| Worst kernel error (kernels_corners) | 2.5 LSB | 0.88 | 0.41 | 0.75 | extracted core |
-| Worst kernel error with mismatch, 5 samples (kernels_mismatch) | 2.5 LSB | | 0.80 to 2.41 | | extracted core |
-| Output offset sigma, 30 samples (offset_sigma) | 3 LSB | 1.29 | | | extracted core |
-| Output offset sigma, stretch | 1.5 LSB | 1.29 | | | extracted core |
-| Largest two-tone spur (intermod) | -25 dBc | -40.1 | -39.2 | -41.3 | schematic, extracted summing-line loads |
-| Droop over 100 us at 70 C (droop) | 2 mV | 0.004 | 0.009 | 0.029 | schematic, extracted read-node loads |
+| Span between full-scale conversions (function_typical) | 22 to 28 codes at tt | 24 | | | extracted core |
+| Span between full-scale conversions (function_corners) | 18 to 30 codes | 24 | 24 | 23 | extracted core |
+| Span with mismatch, 5 samples (function_mismatch) | 18 to 30 codes | | 24 to 25 | | extracted core |
+| Worst kernel error (kernels_typical) | 1.5 LSB at tt | 0.41 | | | extracted core |
+| Worst kernel error (kernels_corners) | 2.5 LSB | 0.41 | 0.41 | 0.33 | extracted core |
+| Worst kernel error with mismatch, 5 samples (kernels_mismatch) | 2.5 LSB | | 0.41 to 1.41 | | extracted core |
+| Output offset sigma, 30 samples (offset_sigma) | 3 LSB | 1.22 | | | extracted core |
+| Output offset sigma, stretch | 1.5 LSB | 1.22 | | | extracted core |
+| Largest two-tone spur (intermod) | -25 dBc | -39.9 | -38.9 | -41.2 | schematic, extracted summing-line loads |
+| Droop over 100 us at 70 C (droop) | 2 mV | 0.010 | 0.004 | 0.042 | schematic, extracted read-node loads |
 | Analog power at 10,000 results/s (analog_power) | 4 uW | 1.00 | | | extracted core |
 | Overflow 10% past negative full scale (overrange_negative, own row) | 0 | 0 | 0 | 0 | extracted core |
 | Ramp fall per down period (ramp_fall, own row) | 0.9 to 1.1 LSB | 0.992 | 1.000 | 0.989 | schematic |
@@ -58,9 +59,9 @@ because they are not drawn. Mismatch rows use fixed seeds.
 | LSB spread, 30 samples (ramp_lsb_mismatch, own row) | 0.03 | 0.020 | | | schematic |
 | Logic power of the routed control (logic_power) | 4 uW | 2.54 | | | routed netlist, gate-level activity |
 | Analog plus logic power (power goal) | 4 uW | 3.54 | | | extracted core and routed netlist |
-| Model against transistors on the kernels (model_agreement) | 1 LSB | 0.5 | 0 | 1.0 | model and extracted core |
-| Integral nonlinearity, stretch (model_inl) | 0.75 LSB | 0.24 | 0.32 | 0.17 | model |
-| Span of the fitted model (model_span, own row) | 18 to 30 codes | 24 | 24 | 22 | model |
+| Model against transistors on the kernels (model_agreement) | 1 LSB | 0 | 0 | 0 | model and extracted core |
+| Integral nonlinearity, stretch (model_inl) | 0.75 LSB | 0.25 | 0.34 | 0.18 | model |
+| Span of the fitted model (model_span, own row) | 18 to 30 codes | 24 | 24 | 23 | model |
 | Failures of the logic testbench (logic_bench) | 0 | 0 | | | RTL and model |
 | Unknown outputs after reset in Icarus (logic_reset) | 0 | 0 | | | RTL |
 | Routing and DRC violations (flow_violations) | 0 | 0 | | | routed netlist |
@@ -69,7 +70,7 @@ because they are not drawn. Mismatch rows use fixed seeds.
 
 `signoff run signoff/core.toml` checks the drawn core on its own: zero DRC
 errors in KLayout's deck and Magic's full rules, an LVS match, and its full
-scale (core_full_scale, 12 to 21 mV) of 16.6, 16.8 and 16.4 mV at tt, ss_cold
+scale (core_full_scale, 12 to 21 mV) of 16.8, 16.9 and 16.7 mV at tt, ss_cold
 and ff_hot on the extracted netlist.
 
 Codes of the conversions in the same run, after the calibration frame:
@@ -78,15 +79,15 @@ Codes of the conversions in the same run, after the calibration frame:
 |---|---|---|---|---|
 | calibration (trim) | 0 | -2 | -1 | -2 |
 | zero | 0 | 0 | 0 | 0 |
-| full scale | 4 | 11 | 12 | 10 |
+| full scale | 4 | 12 | 12 | 11 |
 | negative full scale | -4 | -12 | -12 | -12 |
 | Sobel partial | -1.7 | -5 | -5 | -5 |
 | Laplacian partial | 1.4 | 4 | 4 | 4 |
 | steered to 30 degrees | 1.862 | 6 | 6 | 5 |
-| overrange | -4.4 | -13 | -13 | -13 |
+| overrange | -4.4 | -13 | -14 | -13 |
 
-In the 5 mismatch samples at ss_cold the calibration codes are 1, -2, 2, -1
-and 0, and the zero conversion reads 0 in every one of them.
+In the 5 mismatch samples at ss_cold the calibration codes are 0, -1, -3, -1
+and -2, and the zero conversion reads 0 in every one of them.
 
 Kernel errors are taken after the specification's two-point correction, from
 the zero and positive full-scale conversions of the same run. The model is
@@ -98,7 +99,7 @@ and `make powerup`, outside CI, and recorded in `doc/crossing_runs.rst`.
 
 ![Core layout](doc/core_layout.png)
 
-The drawn core (166.8 by 79.3 um), made by `make layout-png` with KLayout from
+The drawn core (182.8 by 151.7 um), made by `make layout-png` with KLayout from
 the GDS that `make layout` writes. The memories sit in mirrored pairs above
 their multipliers, and the common-centroid load pair sits below, on the
 core's axis of symmetry.
