@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import os
 import sys
 import time
 from pathlib import Path
@@ -94,17 +93,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m akasha.image",
                                      description="Run a 16 by 16 edge image through the fitted column model.")
     parser.parse_args(argv)
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/image"))
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    vdd = os.environ.get("SIGNOFF_VDD")
-    if not header or not netlist or not vdd:
-        print("error: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set", file=sys.stderr)
-        return 1
-    folder.mkdir(parents=True, exist_ok=True)
     started = time.time()
     try:
-        parameters = model.block_parameters(folder, header, netlist, float(vdd), Path.cwd())
+        folder, header, netlist, vdd = model.command_environment("build/image")
+        parameters = model.block_parameters(folder, header, netlist, vdd, Path.cwd())
 
         # zero and full scale first, for the correction
         image = edge_image()

@@ -37,6 +37,18 @@ class BenchError(Exception):
     """A simulation of the model bench failed or gave no usable record."""
 
 
+def command_environment(default_folder):
+    """Return the run folder, header, netlist and supply of a command bench."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", default_folder))
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    vdd = os.environ.get("SIGNOFF_VDD")
+    if not header or not netlist or not vdd:
+        raise BenchError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set")
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder, header, netlist, float(vdd)
+
+
 # Decks
 
 def write_deck(template, target, header, netlist, root):
@@ -298,15 +310,11 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     root = Path.cwd()
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/model"))
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    vdd = os.environ.get("SIGNOFF_VDD")
-    if not header or not netlist or not vdd:
-        print("error: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set", file=sys.stderr)
+    try:
+        folder, header, netlist, vdd = command_environment("build/model")
+    except BenchError as error:
+        print(f"error: {error}", file=sys.stderr)
         return 1
-    vdd = float(vdd)
-    folder.mkdir(parents=True, exist_ok=True)
     started = time.time()
 
     column = None

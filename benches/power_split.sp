@@ -31,6 +31,9 @@ Xdrv off wr_b rd_a off pre ramp_rst ramp_dn write_a write_a_b write_b write_b_b
 + read_a read_a_b read_b read_b_b precharge precharge_b reset reset_b down vdd_drv 0 drivers
 Cwramp ramp 0 10f
 
+* estimated wire loads of the column
+.include $ROOT/benches/wire_loads.spice
+
 .control
 set num_threads=1
 save i(vref) i(vbias) i(vcore) i(vramp) i(vcmp) i(vdrv) v(vdd)

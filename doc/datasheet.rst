@@ -459,7 +459,7 @@ bridges of the column bench.
    * - ramp
      - 0.03
    * - drivers
-     - 0.01
+     - 0.02
    * - conversion control, routed (registers 1.65, clock tree 0.58, other cells 0.32)
      - 2.54
    * - total, analog from the column bench and logic from the flow
@@ -556,20 +556,20 @@ overflows.
      - RMS error (LSB)
    * - Sobel
      - 392
-     - 0.60
-     - 0.25
+     - 0.80
+     - 0.32
    * - Laplacian
      - 392
      - 0.60
      - 0.46
    * - steered to 30 degrees
      - 196
-     - 0.60
+     - 0.76
      - 0.27
    * - all
      - 980
-     - 0.60
-     - 0.35
+     - 0.80
+     - 0.37
 
 These are model figures. The rounding of a code alone gives up to 0.5 LSB
 and about 0.29 LSB rms.

@@ -322,7 +322,7 @@ zero. The storage and read nodes then had no DC path, gmin stepping failed,
 and the bias was still settling 40 us later, so the fit read pedestals of 21
 and 14 mV on the read nodes. Every gate that leads to a storage or read node
 is now closed at time zero, and the pedestals read -0.87 and -1.05 mV at tt
-(model bench, extracted core).
+(model bench, extracted core with 2/2 weight pairs).
 
 Model ramp with one rate
 ------------------------
@@ -347,8 +347,9 @@ column the floating read nodes also take a share of the precharge's kick on
 vcm_a and vcm_w, which depends on the operands of the frame before, and they
 move with the state of their multiplier through the gate capacitance of its
 pairs. At tt an activation read node for +50 mV reads 44.2 mV beside a
-positive product and 44.9 mV beside a negative one (a run of the column
-bench with the read nodes saved, extracted core). The memory deck reads its
+positive product and 44.9 mV beside a negative one (a hand run at
+tt of the model bench's column deck with the read nodes added to its saved
+vectors, on the extracted core with 2/2 weight pairs; that deck is not kept). The memory deck reads its
 gains beside products of one sign, so the model's full-scale output is about
 2% above the transistors' at tt, and its positive full-scale code reads 12
 against 11. That gives the 0.5 LSB of model_agreement at tt on the core with
@@ -370,7 +371,7 @@ Logic power above the plan
 
 The plan counted 24 registers at 46 fJ each. The control as built has 38,
 and the stock clock tree of clkbuf_16 and balancing inverters took the logic
-to 3.98 uW at 1 MHz, which with 1.0 uW of analog power misses the 4 uW
+to 3.98 uW at 1 MHz (a run of the flow with the stock tree settings), which with 1.0 uW of analog power misses the 4 uW
 total. The flow now builds the tree from clkbuf_2 without dummy loads, and
 the routed logic takes 2.54 uW at the typical corner (registers 1.65 uW,
 clock tree 0.58 uW, other cells 0.32 uW), with the activity of the logic
@@ -382,5 +383,6 @@ Droop figures from integration ringing
 The droop bench measured a held read node at 15.5 us, where the trapezoidal
 rule made it alternate from point to point by 0.12 to 0.3 mV. The droop
 figures (0.023, 0.019 and 0.073 mV) were mostly that ringing. The bench now
-integrates with Gear's method. A run with the trapezoidal rule at a reltol of
-1e-6 gave nearly the same figures as Gear's method.
+integrates with Gear's method. A hand run of the droop deck with the
+trapezoidal rule at a reltol of 1e-6, not kept in the tree, gave nearly the
+same figures as Gear's method.

@@ -31,10 +31,10 @@ module column_analog (
     // memory: read node = g * stored + o, then a steady droop
     real read_gain_a = 0.901;
     real read_gain_w = 0.977;
-    real read_offset_a = -0.90e-3;
-    real read_offset_w = -0.42e-3;
+    real read_offset_a = -0.92e-3;
+    real read_offset_w = -0.43e-3;
     real droop_a = 7.6;                 // V/s while reading
-    real droop_w = 0.28;
+    real droop_w = 0.31;
 
     // multipliers: delta_i = i_tail tanh(alpha (a - oa)) tanh(beta (w - ow))
     real i_tail [4] = '{62.8e-9, 62.8e-9, 62.8e-9, 62.8e-9};
@@ -58,11 +58,11 @@ module column_analog (
     real fall_above = 1.271e-3;
     real rise = 1.242e-3;
     real rise_above = 1.263e-3;
-    real kick_fall = 0.006e-3;
-    real kick_rise = 0.015e-3;
+    real kick_fall = 0.003e-3;
+    real kick_rise = 0.019e-3;
     real rise_slope = -0.18e-3;         // change of rise per volt above outn
-    real release_step = 0.16e-3;
-    real turn_step = -0.37e-3;
+    real release_step = 0.15e-3;
+    real turn_step = -0.48e-3;
 
     // comparator: offset on outp, delays in ns from the crossing
     real cmp_offset = -0.88e-3;

@@ -13,10 +13,16 @@ Voff off 0 0
 Xcore vcm_a vcm_a vcm_a vcm_a vcm_w vcm_w vcm_w vcm_w vcm_a vcm_w outp outn vbp vbc
 + on off on off on off on off off on vdd 0 core
 
-* test input: outp plus the swept difference
-Vdiff diff 0 0
-Einp inp outp diff 0 1
+* test input: outp plus the swept difference, in series and through 10k,
+* as the offset bench moves the ramp's reset level
+Vdiff inp_source outp 0
+Rinp inp_source inp 10k
 Xcmp inp outp cmp icmp vdd 0 comparator
+
+* estimated wire loads of the column
+Cwramp inp 0 10f
+Cwvbp vbp 0 20f
+Cwvbc vbc 0 20f
 
 .control
 set num_threads=1

@@ -17,6 +17,10 @@ In vdd outn 12n
 Xcore vcm_a vcm_a vcm_a vcm_a vcm_w vcm_w vcm_w vcm_w vcm_a vcm_w outp outn vbp vbc
 + on off on off on off on off off on vdd 0 core
 
+* estimated wire loads of the column
+Cwvbp vbp 0 20f
+Cwvbc vbc 0 20f
+
 .control
 set num_threads=1
 set wr_singlescale

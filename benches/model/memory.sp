@@ -40,6 +40,9 @@ Xdrv wr_a wr_b rd_a off pre off off write_a write_a_b write_b write_b_b
 Xcore a_in0 a_in1 a_in2 a_in3 w_in0 w_in1 w_in2 w_in3 vcm_a vcm_w outp outn vbp vbc
 + write_a write_a_b write_b write_b_b read_a read_a_b read_b read_b_b precharge precharge_b vdd 0 core
 
+* estimated wire loads of the column
+.include $ROOT/benches/wire_loads.spice
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -39,6 +39,9 @@ Xramp ramp outn iramp reset reset_b down vdd 0 ramp
 Xcmp ramp outp cmp icmp vdd 0 comparator
 Cwramp ramp 0 10f
 
+* estimated wire loads of the column
+.include $ROOT/benches/wire_loads.spice
+
 .control
 set num_threads=1
 set wr_singlescale

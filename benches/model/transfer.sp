@@ -52,6 +52,10 @@ Rw3 sw3 w_in3 10k
 Xcore a_in0 a_in1 a_in2 a_in3 w_in0 w_in1 w_in2 w_in3 vcm_a vcm_w outp outn vbp vbc
 + on off on off on off on off off on vdd 0 core
 
+* estimated wire loads of the column
+Cwvbp vbp 0 20f
+Cwvbc vbc 0 20f
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -1,0 +1,18 @@
+* Estimated wire loads of the column's control and bias lines
+* The same loads as in cells/column.spice, for benches that wire the
+* column's blocks themselves.
+Cwwa write_a 0 20f
+Cwwab write_a_b 0 20f
+Cwwb write_b 0 20f
+Cwwbb write_b_b 0 20f
+Cwra read_a 0 20f
+Cwrab read_a_b 0 20f
+Cwrb read_b 0 20f
+Cwrbb read_b_b 0 20f
+Cwpc precharge 0 20f
+Cwpcb precharge_b 0 20f
+Cwrr reset 0 5f
+Cwrrb reset_b 0 5f
+Cwdn down 0 5f
+Cwvbp vbp 0 20f
+Cwvbc vbc 0 20f
