@@ -1,38 +1,43 @@
 # akasha-column build
 
 COSIM_DIR := build/cosim
-COSIM_WORK := $(COSIM_DIR)/work
-COSIM_LIB := $(COSIM_DIR)/column_ctrl.so
-COSIM_SOURCES := rtl/column_ctrl.sv rtl/column_ctrl_cosim.sv
+COSIM_LIBS := $(COSIM_DIR)/column_ctrl.so $(COSIM_DIR)/row_ctrl.so
+COSIM_SOURCES := rtl/row_ctrl.sv rtl/column_ctrl.sv
 
-.PHONY: all cosim stimulus column crossings powerup logic flow model image noise plots test pytest signoff clean
+.PHONY: all cosim stimulus column row crossings powerup logic flow model image noise plots test pytest signoff clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: cosim layout
 
-cosim: $(COSIM_LIB)
+cosim: $(COSIM_LIBS)
 
 # vlnggen builds in the working folder and names its library after the first
 # argument that ends in .v, and a build from .sv files alone comes out as a
-# hidden ".so". Link the wrapper in as column_ctrl.v to fix the name.
+# hidden ".so". Link each wrapper in as column_ctrl.v or row_ctrl.v to fix
+# the name, and build each library in its own folder.
 # --x-initial-edge applies the reset at time zero, because rst_n starts low
 # and Verilator would otherwise wait for the first clock edge.
-$(COSIM_LIB): $(COSIM_SOURCES)
-	rm -rf $(COSIM_WORK)
-	mkdir -p $(COSIM_WORK)
-	ln -s $(abspath rtl/column_ctrl_cosim.sv) $(COSIM_WORK)/column_ctrl.v
-	cd $(COSIM_WORK) && ngspice vlnggen -- --x-initial-edge \
-		--top-module column_ctrl_cosim column_ctrl.v $(abspath rtl/column_ctrl.sv)
-	cp $(COSIM_WORK)/column_ctrl.so $@
+$(COSIM_DIR)/%.so: rtl/%_cosim.sv $(COSIM_SOURCES)
+	rm -rf $(COSIM_DIR)/$*_work
+	mkdir -p $(COSIM_DIR)/$*_work
+	ln -s $(abspath $<) $(COSIM_DIR)/$*_work/$*.v
+	cd $(COSIM_DIR)/$*_work && ngspice vlnggen -- --x-initial-edge \
+		--top-module $*_cosim $*.v $(abspath $(COSIM_SOURCES))
+	cp $(COSIM_DIR)/$*_work/$*.so $@
 
-# Regenerate the operand stimulus of the column bench
+# Regenerate the operand stimulus of the column and row benches
 stimulus:
-	python3 -m akasha.kernels stimulus --start 62e-6 > benches/column_stimulus.spice
+	python3 -m akasha.kernels stimulus --start 303.5e-6 > benches/column_stimulus.spice
+	python3 -m akasha.row stimulus --start 303.5e-6 > benches/row_stimulus.spice
 
 # Run the whole column at typical and print its codes
 column: cosim layout
 	signoff sim signoff/akasha_column.toml column --corner tt
+
+# Run the row of four at typical and print its figures
+row: cosim layout
+	signoff sim signoff/row.toml row --corner tt
 
 # Run the benches once at the crossings of the ranges, outside CI.
 # The rows held to tt alone report a miss at these corners, so make goes on
@@ -41,10 +46,10 @@ crossings: cosim layout
 	-signoff sim signoff/akasha_column.toml column intermod droop --corner ff_hot --at vdd=1.71
 	-signoff sim signoff/crossings/crossings.toml column intermod droop --corner ss_cold_caplow,ff_hot_caphigh
 
-# Ramp supply and reference from zero at ss_cold, outside CI, and print the
-# trim of calibrations started every 30 us from 10 to 777 us after power-up
+# Ramp supply and reference from zero at ss_cold with rst_n released as vdd
+# is valid, outside CI, and compare the trim with a later calibration
 powerup: cosim layout
-	signoff sim signoff/crossings/crossings.toml powerup --corner ss_cold --at hold_us=10,40,70
+	signoff sim signoff/crossings/crossings.toml powerup --corner ss_cold
 
 # Run the testbenches of the conversion control in Icarus
 logic:
@@ -66,10 +71,8 @@ image: layout
 noise: layout
 	signoff sim signoff/crossings/datasheet.toml noise --corner tt,ss_cold,ff_hot
 
-# Make the datasheet's plots in doc/ from their own runs, outside CI.
-# matplotlib is needed here only, and is not installed by CI.
+# Make the datasheet's plots in doc/ from their own runs, outside CI
 plots: cosim layout layout-png
-	@python3 -c "import matplotlib" || { echo "plots need matplotlib (python3 -m pip install matplotlib)"; exit 1; }
 	signoff sim signoff/akasha_column.toml intermod --corner tt
 	signoff sim signoff/akasha_column.toml droop --corner tt,ss_cold,ff_hot --at temp=70
 	signoff sim signoff/akasha_column.toml column --corner tt,ss_cold,ff_hot
@@ -83,13 +86,28 @@ test: pytest signoff
 pytest:
 	python3 -m pytest -q
 
+# Every configuration runs at once into its own log, and the logs are
+# printed in turn, because the row and the column each take most of a run.
 signoff: cosim layout
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^$$' || echo "none"
+	@mkdir -p build/logs
 	@for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+		name=$$(basename $$config .toml); \
+		rm -f build/logs/$$name.log build/logs/$$name.status; \
+		echo "signoff run $$config, logged in build/logs/$$name.log"; \
+		( signoff run $$config > build/logs/$$name.log 2>&1; \
+		  echo $$? > build/logs/$$name.status ) & \
+	done; \
+	wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "==== signoff run $$config"; \
+		cat build/logs/$$name.log; \
+		[ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -13,16 +13,22 @@ from akasha.figures import print_figure, say
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "flow" / "config.mk"
-SDC = ROOT / "flow" / "column_ctrl.sdc"
-TESTBENCH = ROOT / "benches" / "logic" / "column_ctrl_tb.sv"
+SDC = ROOT / "flow" / "row_ctrl.sdc"
+BENCHES = ROOT / "benches" / "logic"
 MODEL = ROOT / "model" / "column_analog.sv"
 CORES = 2
 CORNERS = ("slow", "fast")
 TYPICAL = "sky130_fd_sc_hd__tt_025C_1v80.lib"
-SCOPE = "column_ctrl_tb/dut"
-RESULTS = "results/sky130hd/column_ctrl/base"
-REPORTS = "reports/sky130hd/column_ctrl/base"
-LOGS = "logs/sky130hd/column_ctrl/base"
+RESULTS = "results/sky130hd/row_ctrl/base"
+REPORTS = "reports/sky130hd/row_ctrl/base"
+LOGS = "logs/sky130hd/row_ctrl/base"
+
+# Testbench that runs each routed width, its top module named after the file.
+# Its DUT instance is dut, and GATE_LEVEL makes it take the netlist.
+TESTBENCHES = {
+    1: BENCHES / "column_ctrl_tb.sv",
+    4: BENCHES / "row_ctrl_tb.sv",
+}
 NUMBER = r"(-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
 
 
@@ -99,6 +105,24 @@ def unannotated_drivers(text):
     return int(found.group(1))
 
 
+RESET_BEGIN = "reset recovery and removal"
+RESET_END = "end of reset recovery and removal"
+
+
+def reset_slack(text, side):
+    """Return the slack in ns of the recovery (max) or removal (min) path
+    printed between the reset markers, or None if none was timed."""
+    section = re.search(rf"^{RESET_BEGIN}$(.*?)^{RESET_END}$", text, re.M | re.S)
+    if not section:
+        raise FlowError("no reset recovery and removal in the timing report")
+    paths = re.findall(rf"^Path Group: asynchronous\s*\n^Path Type: {side}\s*\n"
+                       rf".*?^\s*{NUMBER}\s+slack \((?:MET|VIOLATED)\)",
+                       section.group(1), re.M | re.S)
+    if len(paths) > 1:
+        raise FlowError(f"more than one reset {side} path in the timing report")
+    return float(paths[0]) if paths else None
+
+
 def worst(values):
     """Return the worst (least) slack of several corners."""
     values = list(values)
@@ -117,6 +141,11 @@ def cell_counts(metrics):
     taps = classes.pop("tap_cell", 0)
     fill = classes.pop("fill_cell", 0)
     return sum(classes.values()), classes["sequential_cell"], taps, fill
+
+
+def clock_gates(netlist):
+    """Count the kit's integrated clock gates in a netlist."""
+    return len(re.findall(r"^\s*sky130_fd_sc_hd__dlclkp_\d+\s", netlist, re.M))
 
 
 # Tools
@@ -149,14 +178,14 @@ def openroad(script, log):
                 str(script_path)], log)
 
 
-def make_command(orfs):
+def make_command(orfs, columns):
     return ["make", "-C", os.environ["FLOW_HOME"], f"DESIGN_CONFIG={CONFIG}",
-            f"WORK_HOME={orfs}", f"NUM_CORES={CORES}"]
+            f"WORK_HOME={orfs}", f"NUM_CORES={CORES}", f"ROW_COLUMNS={columns}"]
 
 
-def flow_variables(orfs, names):
+def flow_variables(orfs, columns, names):
     # Ask the flow itself, so that each corner is timed with the Liberty it repaired with
-    text = subprocess.run(make_command(orfs) + [f"print-{name}" for name in names],
+    text = subprocess.run(make_command(orfs, columns) + [f"print-{name}" for name in names],
                           capture_output=True, text=True, check=True).stdout
     values = {}
     for line in text.splitlines():
@@ -170,13 +199,13 @@ def flow_variables(orfs, names):
 
 # Steps
 
-def run_flow(orfs, work):
+def run_flow(orfs, columns, work):
     # Start clean so that a stale result is never measured
     shutil.rmtree(orfs, ignore_errors=True)
     stage = re.compile(r"^Running \S+\.tcl, stage|^\[ERROR|^Total\s+\d+\s+\d+\s*$")
     for target in ("finish", "drc"):
-        say(f"flow: make {target}")
-        run(make_command(orfs) + [target], work / f"flow_{target}.log",
+        say(f"flow: make {target} for row_ctrl with N {columns}")
+        run(make_command(orfs, columns) + [target], work / f"flow_{target}.log",
             echo=stage.match)
 
 
@@ -189,8 +218,9 @@ def simulate(work, netlist, testbench):
     # default_nettype none and would bind the files after them. Registers
     # get 100 ps to their outputs, because the testbench checks them 1 ns
     # after it asserts rst_n and a delay of 1 ns would race that check.
-    run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#0.1",
-         "-s", "column_ctrl_tb", "-o", str(binary), str(testbench), str(MODEL), str(netlist),
+    run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#0.1", "-DGATE_LEVEL",
+         "-I", str(BENCHES), "-s", testbench.stem, "-o", str(binary), str(testbench), str(MODEL),
+         str(netlist),
          str(models / "primitives.v"), str(models / "sky130_fd_sc_hd.v")],
         work / "gate_level_build.log")
     log = run(["vvp", "-n", str(binary), f"+vcd={vcd}"], work / "gate_level.log",
@@ -216,27 +246,36 @@ def load_routed(liberty, results):
 
 
 def corner_slack(work, corner, liberty, results):
-    """Return (setup, hold, electrical, bare drivers) with one corner loaded."""
+    """Return (setup, hold, recovery, removal, electrical, bare drivers) with
+    one corner loaded."""
     script = "\n".join([
         load_routed(liberty, results),
         "report_parasitic_annotation",
         "check_setup -verbose",
         "report_checks -path_delay max -format full_clock_expanded -digits 3",
         "report_checks -path_delay min -format full_clock_expanded -digits 3",
+        f"puts {{{RESET_BEGIN}}}",
+        "report_checks -path_delay max -path_group asynchronous -format full_clock_expanded -digits 4",
+        "report_checks -path_delay min -path_group asynchronous -format full_clock_expanded -digits 4",
+        f"puts {{{RESET_END}}}",
         "report_check_types -max_slew -max_capacitance -max_fanout -violators",
         "report_worst_slack -max -digits 4",
         "report_worst_slack -min -digits 4",
     ]) + "\n"
     text = openroad(script, work / f"sta_{corner}.log")
-    return (worst_slack(text, "max"), worst_slack(text, "min"), count_violated(text),
-            unannotated_drivers(text))
+    recovery = reset_slack(text, "max")
+    removal = reset_slack(text, "min")
+    if recovery is None or removal is None:
+        raise FlowError(f"the {corner} corner times no recovery or no removal of the reset")
+    return (worst_slack(text, "max"), worst_slack(text, "min"), recovery, removal,
+            count_violated(text), unannotated_drivers(text))
 
 
-def logic_power(work, liberty, results, vcd):
+def logic_power(work, liberty, results, vcd, scope):
     """Return (power in uW, annotated pins, unannotated pins) at typical."""
     script = "\n".join([
         load_routed(liberty, results),
-        f"read_vcd -scope {SCOPE} {vcd}",
+        f"read_vcd -scope {scope} {vcd}",
         "report_activity_annotation",
         "report_power -digits 6",
     ]) + "\n"
@@ -258,49 +297,72 @@ def violations(orfs):
     return route + antenna + layout
 
 
+def columns_argument(text):
+    value = int(text)
+    if value < 1:
+        raise argparse.ArgumentTypeError("a row has at least one column")
+    return value
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m akasha.flow")
-    parser.add_argument("--testbench", type=Path, default=TESTBENCH)
+    parser = argparse.ArgumentParser(
+        prog="python3 -m akasha.flow",
+        description="Route row_ctrl for N columns through the stock flow and print "
+        "its violations, slack and logic power.")
+    parser.add_argument("--columns", type=columns_argument, default=1,
+                        help="columns N of the routed row (default %(default)s)")
+    parser.add_argument("--testbench", type=Path,
+                        help="gate-level testbench, by default the one for N columns")
     args = parser.parse_args(argv)
-    work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "flow")).resolve()
+    columns = args.columns
+    work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "flow")).resolve() / f"columns_{columns}"
     work.mkdir(parents=True, exist_ok=True)
     orfs = work / "orfs"
     results = orfs / RESULTS
 
     try:
+        testbench = args.testbench or TESTBENCHES.get(columns)
+        if testbench is None:
+            raise FlowError(f"no gate-level testbench runs a row of {columns} columns")
+        if not testbench.is_file():
+            raise FlowError(f"missing testbench {testbench}")
         for name in ("FLOW_HOME", "PDK_ROOT"):
             if name not in os.environ:
                 raise FlowError(f"{name} is not set")
-        if not args.testbench.is_file():
-            raise FlowError(f"missing testbench {args.testbench}")
 
         # Place and route
-        run_flow(orfs, work)
+        run_flow(orfs, columns, work)
         logic, registers, taps, fill = cell_counts(
             json.loads(read(orfs / LOGS / "6_report.json")))
-        say(f"cells: {logic} logic ({registers} registers), {taps} taps, {fill} fill")
+        gates = clock_gates(read(results / "6_final.v"))
+        say(f"cells: {logic} logic ({registers} registers, {gates} clock gates), "
+            f"{taps} taps, {fill} fill")
 
         # Check routing and layout
         violation_count = violations(orfs)
 
         # Time each corner in its own session
-        libraries = flow_variables(orfs, [f"{c.upper()}_LIB_FILES" for c in CORNERS])
+        libraries = flow_variables(orfs, columns, [f"{c.upper()}_LIB_FILES" for c in CORNERS])
         setup, hold = [], []
         for corner in CORNERS:
             liberty = " ".join(libraries[f"{corner.upper()}_LIB_FILES"])
-            corner_setup, corner_hold, electrical, bare = corner_slack(
+            corner_setup, corner_hold, recovery, removal, electrical, bare = corner_slack(
                 work, corner, liberty, results)
             say(f"{corner}: setup {corner_setup:.3f} ns, hold {corner_hold:.3f} ns, "
+                f"reset recovery {recovery:.3f} ns, removal {removal:.3f} ns, "
                 f"{electrical} slew, capacitance or fanout violations, "
                 f"{bare} drivers without parasitics")
+            if recovery < 0 or removal < 0:
+                raise FlowError(f"the synchronised reset misses recovery or removal at {corner}")
             setup.append(corner_setup)
             hold.append(corner_hold)
 
         # Take power from the activity of the gate-level testbench
-        say(f"gate-level run of {args.testbench}")
-        vcd = simulate(work, results / "6_final.v", args.testbench)
+        say(f"gate-level run of {testbench}")
+        vcd = simulate(work, results / "6_final.v", testbench)
         liberty = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/lib" / TYPICAL
-        power, annotated, missing = logic_power(work, liberty, results, vcd)
+        power, annotated, missing = logic_power(work, liberty, results, vcd,
+                                                f"{testbench.stem}/dut")
         say(f"typical power: {annotated} pins annotated from the VCD, {missing} not")
         if missing:
             raise FlowError(f"{missing} pins have no activity in the VCD")
@@ -312,6 +374,8 @@ def main(argv=None):
     print_figure("setup_slack_ns", worst(setup))
     print_figure("hold_slack_ns", worst(hold))
     print_figure("logic_power_uw", power)
+    if columns > 1:
+        print_figure("logic_power_per_column_uw", power / columns)
     return 0
 
 

@@ -11,18 +11,21 @@ from pathlib import Path
 from akasha.figures import say
 
 ROOT = Path(__file__).resolve().parents[1]
-DESIGN = ROOT / "rtl" / "column_ctrl.sv"
+DESIGN = (ROOT / "rtl" / "row_ctrl.sv", ROOT / "rtl" / "column_ctrl.sv")
 MODEL = ROOT / "model" / "column_analog.sv"
 BENCHES = ROOT / "benches" / "logic"
 
 COMPILE_SECONDS = 120
 RUN_SECONDS = 600
 
-# Top module, source and the count it prints
+# Top module, source and the count it prints, summed over the testbenches
+# that print the same count
 TESTBENCHES = (
     ("column_ctrl_tb", "column_ctrl_tb.sv", "failures"),
+    ("row_ctrl_tb", "row_ctrl_tb.sv", "failures"),
     ("column_ctrl_reset_tb", "reset_tb.sv", "unknown_outputs"),
 )
+RECORDED = "column_ctrl_tb"
 
 # The sign-off tool takes every line that starts like this as a figure
 FIGURE_LIKE = re.compile(r"\s*(?:(?:const|[a-z]+\d+)\.)?[A-Za-z_]\w*\s*=")
@@ -62,6 +65,20 @@ def read_report(lines, name):
         raise BenchError(f"the report counts {count} failures but {failed} "
                          "cases failed")
     return count
+
+
+def totals(counts):
+    """Sum (figure, count) pairs by figure, in order of first appearance.
+
+    A count of None stands for a testbench that did not report, and leaves
+    its figure out."""
+    sums = {}
+    missing = set()
+    for figure, count in counts:
+        if count is None:
+            missing.add(figure)
+        sums[figure] = sums.get(figure, 0) + (count or 0)
+    return {figure: total for figure, total in sums.items() if figure not in missing}
 
 
 def echo(line, figure):
@@ -108,9 +125,11 @@ def run_testbench(top, source, figure, folder, plusargs=()):
     program = folder / f"{top}.vvp"
     program.unlink(missing_ok=True)
 
-    say(f"compiling {top} from {source}, {DESIGN.name} and {MODEL.name}")
-    run(["iverilog", "-g2012", "-s", top, "-o", str(program),
-         str(BENCHES / source), str(DESIGN), str(MODEL)], folder, COMPILE_SECONDS, figure)
+    sources = [BENCHES / source, *DESIGN, MODEL]
+    say(f"compiling {top} from {', '.join(path.name for path in sources)}")
+    run(["iverilog", "-g2012", "-I", str(BENCHES), "-s", top, "-o", str(program),
+         *map(str, sources)],
+        folder, COMPILE_SECONDS, figure)
 
     say(f"running {top} in {folder}")
     lines = run(["vvp", "-n", str(program), *plusargs], folder, RUN_SECONDS,
@@ -121,11 +140,11 @@ def run_testbench(top, source, figure, folder, plusargs=()):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m akasha.logic",
-        description="Run the self-checking testbench and the reset test of "
-        "the conversion control in Icarus, and print their counts.")
+        description="Run the self-checking testbenches of the column and the "
+        "row and the reset test of the conversion control in Icarus, and print "
+        "their failures and unknown outputs.")
     parser.add_argument("--vcd", metavar="FILE",
-                        help="record the steady group of the self-checking "
-                        "testbench into FILE")
+                        help=f"record the steady group of {RECORDED} into FILE")
     arguments = parser.parse_args(argv)
 
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
@@ -133,9 +152,10 @@ def main(argv=None):
     recording = Path(arguments.vcd).resolve() if arguments.vcd else None
 
     status = 0
+    counts = []
     for top, source, figure in TESTBENCHES:
         plusargs = []
-        if recording and figure == "failures":
+        if recording and top == RECORDED:
             recording.unlink(missing_ok=True)
             recording.parent.mkdir(parents=True, exist_ok=True)
             say(f"recording the steady group into {recording}")
@@ -146,9 +166,14 @@ def main(argv=None):
                 raise BenchError(f"no recording was written into {recording}")
         except BenchError as error:
             print(f"error: {top}: {error}", file=sys.stderr, flush=True)
+            counts.append((figure, None))
             status = 1
             continue
-        print(f"{figure} = {count}", flush=True)
+        say(f"{top}: {figure} {count}")
+        counts.append((figure, count))
+
+    for figure, total in totals(counts).items():
+        print(f"{figure} = {total}", flush=True)
     return status
 
 

@@ -22,7 +22,7 @@ DECKS = ("transfer", "load", "memory", "ramp", "comparator")
 RAMP_RUNS = ("zero", "positive", "negative")
 KERNEL_TESTS = ("sobel", "laplacian", "steered")
 COLUMN_DECK = "benches/column.sp"
-COLUMN_START = 62e-6
+COLUMN_START = 303.5e-6
 SWEEP_POINTS = 161
 # Core levels are read from the extracted netlist, so the column deck's own
 # include of the core schematic is dropped.
@@ -141,6 +141,20 @@ def finish_ngspice(name, folder, process, log, timeout):
 
 # Fits
 
+def referred_ramp(record):
+    """Refer the ramp from vref to outn, the start of the model's ramp.
+
+    The comparator trips where V(ramp) - V(vref) = V(outp) - V(outn), which
+    is the model's V(ramp) = V(outp) for a ramp that starts at outn.
+    """
+    for name in ("v(ramp)", "v(vref)", "v(outn)"):
+        if name not in record:
+            raise FitError(f"the ramp record lacks {name}")
+    record = dict(record)
+    record["v(ramp)"] = record["v(ramp)"] - record["v(vref)"] + record["v(outn)"]
+    return record
+
+
 def fit_blocks(folder, vdd):
     """Return the model parameters from the five block records."""
     folder = Path(folder)
@@ -215,7 +229,8 @@ def fit_blocks(folder, vdd):
     say(f"  offset {offset * 1e3:.3f} mV")
 
     say("fit: ramp and comparator delays")
-    records = {run: blockfit.read_table(folder / f"ramp_{run}.txt") for run in RAMP_RUNS}
+    records = {run: referred_ramp(blockfit.read_table(folder / f"ramp_{run}.txt"))
+               for run in RAMP_RUNS}
     ramp = blockfit.fit_ramp(records, offset, vdd)
     parameters.update(ramp)
     say(f"  fall {ramp['fall'] * 1e3:.4f} mV a period below the trip point and "

@@ -4,7 +4,8 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-SOURCES = ("rtl/column_ctrl.sv", "model/column_analog.sv", "model/column_model_tb.sv")
+SOURCES = ("rtl/row_ctrl.sv", "rtl/column_ctrl.sv", "model/column_analog.sv",
+           "model/column_model_tb.sv")
 
 
 class ModelError(Exception):

@@ -8,14 +8,16 @@
 Vdd vdd 0 {vdd}
 Iref vdd iref 100n
 
-* clock and reset through a source impedance and a kit buffer
+* clock and reset through a source impedance
+* The clock reaches only the control's input bridge, so it has no kit buffer,
+* whose fast edges cost more than half of the run's time points.
 Vclk clk_src 0 PULSE(0 {vdd} 0.5u 5n 5n 495n 1u)
-Rclk clk_src clk_pin 1k
-Xclk clk_pin 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_1
-* rst_n is held for 62 us. At the operating point the control's outputs are
-* all low, so the ramp sits near vdd, and the ramp's nA mirrors take about
-* 60 us to recover once reset pulls it to outn.
-Vrst rst_src 0 PWL(0 0 62u 0 62.005u {vdd})
+Rclk clk_src clk 1k
+* rst_n is released at 2 us. At the operating point the control's outputs
+* are all low, so the ramp sits near vdd, and its nA mirrors recover in the
+* three frames that the control runs before it calibrates. The calibration
+* frame starts at the second clock edge after the release plus 300 us.
+Vrst rst_src 0 PWL(0 0 2u 0 2.005u {vdd})
 Rrst rst_src rst_pin 1k
 Xrst rst_pin 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_1
 
@@ -50,11 +52,11 @@ Xlogic clk rst_n cmp wr_a wr_b rd_a rd_b pre ramp_rst ramp_dn
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(valid) v(overflow) v(vdd) i(vdd)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
 + v(xcol.outp) v(xcol.outn) v(xcol.ramp) v(cmp) v(vcm_a) v(vcm_w)
-tran 20n 860u 0 50n
+tran 20n 1102u 0 50n
 
 * analog power over five whole frames
 let supply_power = -v(vdd)*i(vdd)
-meas tran supply_energy integ supply_power from=162u to=662u
+meas tran supply_energy integ supply_power from=403.5u to=903.5u
 let analog_power_uw = supply_energy/500e-6*1e6
 print analog_power_uw
 write column.raw v(code0) v(code1) v(code2) v(code3) v(code4) v(valid) v(overflow) v(vdd)

@@ -4,7 +4,7 @@
 * supply and reference
 Vdd vdd 0 {vdd}
 Iref vdd iref 100n
-Xbias iref vbp vbc vcm_a vcm_w vdd vdd vdd 0 bias
+Xbias iref vbp vbc vcm_a vcm_w vbn vdd vref vdd 0 bias
 
 * both sets written and read and the precharge off, so that each read node
 * follows its input

@@ -14,7 +14,7 @@
 * supply and reference
 Vdd vdd 0 {vdd}
 Iref vdd iref 100n
-Xbias iref vbp vbc vcm_a vcm_w vdd vdd vdd 0 bias
+Xbias iref vbp vbc vcm_a vcm_w vbn vdd vref vdd 0 bias
 
 * writer: +50 mV about each common mode, then -50 mV while the operand is held
 Ven en 0 PWL(0 0 1u 1)

@@ -5,7 +5,7 @@
 * supply and reference
 Vdd vdd 0 {vdd}
 Iref vdd iref 100n
-Xbias iref vbp vbc vcm_a vcm_w icmp vdd vdd 0 bias
+Xbias iref vbp vbc vcm_a vcm_w vbn vdd vref vdd 0 bias
 
 * 2.5 kHz coefficient and 20 kHz activation, 40 mV peak
 Bw w_src 0 V=v(vcm_w)+0.04*sin(2*pi*2.5e3*time)
@@ -23,8 +23,8 @@ Xl outp outn 0 load
 Cwp outp 0 48f
 Cwn outn 0 42f
 
-* next stage: the comparator on the summing load, its ramp input held at outn
-Xcmp outn outp cmp icmp vdd 0 comparator
+* next stage: the comparator on the summing load, its ramp input held at vref
+Xcmp vref vref outp outn cmp vbn iref vdd 0 comparator
 
 .control
 tran 0.1u 500u 0 0.1u

@@ -6,7 +6,7 @@
 * supply and reference
 Vdd vdd 0 {vdd}
 Iref vdd iref 100n
-Xbias iref vbp vbc vcm_a vcm_w icmp vdd vdd 0 bias
+Xbias iref vbp vbc vcm_a vcm_w vbn vdd vref vdd 0 bias
 
 * set A written and read and the precharge off, so that each read node
 * follows its input
@@ -36,10 +36,10 @@ Xcore a_in0 a_in1 a_in2 a_in3 w_in0 w_in1 w_in2 w_in3 vcm_a vcm_w outp outn vbp 
 * core are referred to it, which gives the loads' impedance over frequency.
 Itest outn outp dc 0 ac 1
 
-* comparator on the summing load, its ramp input at outp plus the trip
+* comparator on the summing load, its ramp input at vref plus the trip
 * offset found below
-Vtrip ramp outp dc 0 ac 1
-Xcmp ramp outp cmp icmp vdd 0 comparator
+Vtrip ramp vref dc 0 ac 1
+Xcmp ramp vref outp outn cmp vbn iref vdd 0 comparator
 Bhalf half 0 V=v(vdd)/2
 
 .control

@@ -4,7 +4,7 @@
 * supply and reference
 Vdd vdd 0 {vdd}
 Iref vdd iref 100n
-Xbias iref vbp vbc vcm_a vcm_w icmp iramp vdd 0 bias
+Xbias iref vbp vbc vcm_a vcm_w vbn iramp vref vdd 0 bias
 
 * every gate of the core closed and its inputs on the common modes, so that
 * each operand sits exactly at common mode and no node floats
@@ -13,14 +13,14 @@ Voff off 0 0
 Xcore vcm_a vcm_a vcm_a vcm_a vcm_w vcm_w vcm_w vcm_w vcm_a vcm_w outp outn vbp vbc
 + on off on off on off on off on off vdd 0 core
 
-* comparator on the ramp, whose reset level is moved about the reference
-* load for the trip point and then released for this sample's LSB. Vsweep is
-* the bench's test source, and it is set to 0 V for the LSB.
-Vsweep outn_moved outn 0
+* comparator on the ramp, whose reset level is moved about vref for the
+* trip point and then released for this sample's LSB. Vsweep is the bench's
+* test source, and it is set to 0 V for the LSB.
+Vsweep vref_moved vref 0
 Vreset reset 0 PWL(0 {vdd} 2u {vdd} 2.01u 0)
 Vreset_b reset_b 0 PWL(0 0 2u 0 2.01u {vdd})
-Xramp ramp outn_moved iramp reset reset_b off vdd 0 ramp
-Xcmp ramp outp cmp icmp vdd 0 comparator
+Xramp ramp vref_moved iramp reset reset_b off vdd 0 ramp
+Xcmp ramp vref outp outn cmp vbn iref vdd 0 comparator
 Bhalf half 0 V=v(vdd)/2
 
 .control

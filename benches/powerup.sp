@@ -1,4 +1,4 @@
-* Column power-up and calibration after reset
+* Column power-up with a power-on reset
 .include $ROOT/cells/core.spice
 .include $ROOT/cells/column.spice
 .include $ROOT/rtl/column_logic.spice
@@ -7,15 +7,14 @@
 Vdd vdd 0 PWL(0 0 10u {vdd})
 Iref vdd iref PWL(0 0 10u 100n)
 
-* clock and reset through a source impedance and a kit buffer
-* rst_n is released hold_us after the supply is valid, then pulsed low for
-* 3 us every 101 us, so the k-th calibration frame starts hold_us + 101 k us
-* after power-up, as if reset had been held that long.
-.param hold_us = 10
+* clock and reset through a source impedance
+* rst_n is released as vdd reaches its level, as a power-on reset would,
+* and pulsed low again at 450 us for a second calibration on a settled
+* column. Each calibration frame starts at the second clock edge after a
+* release plus three frames, at 311.5 us and 754.5 us.
 Vclk clk_src 0 PULSE(0 {vdd} 0.5u 5n 5n 495n 1u)
-Rclk clk_src clk_pin 1k
-Xclk clk_pin 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_1
-Vrst rst_src 0 PULSE(0 {vdd} {(10 + hold_us)*1u} 5n 5n 98u 101u)
+Rclk clk_src clk 1k
+Vrst rst_src 0 PWL(0 0 10u 0 10.005u {vdd} 450u {vdd} 450.005u 0 453u 0 453.005u {vdd})
 Rrst rst_src rst_pin 1k
 Xrst rst_pin 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_1
 
@@ -39,27 +38,32 @@ Xlogic clk rst_n cmp wr_a wr_b rd_a rd_b pre ramp_rst ramp_dn
 
 .control
 set num_threads=1
-save v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(vdd) v(rst_n)
-+ v(xcol.ramp) v(xcol.outn) v(xcol.iramp) v(vcm_a) v(vcm_w)
-tran 20n 900u 0 50n uic
+save v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(vdd) v(rst_n) v(cmp)
++ v(xcol.ramp) v(xcol.vref) v(xcol.iramp) v(vcm_a) v(vcm_w)
+tran 20n 856u 0 50n uic
 
-* trim after each calibration frame, read 95 us after its reset release
+* trim of each calibration, read in phase 98 of its frame
 let half = v(vdd)[length(v(vdd))-1]/2
-meas tran release when v(rst_n)=$&half rise=1
-let frame = 0
-repeat 8
-  let read_time = release + frame*101e-6 + 95e-6
-  let held_us = floor((release - 10e-6 + frame*101e-6)*1e6 + 0.5)
-  meas tran bit0 find v(trim0) at=$&read_time
-  meas tran bit1 find v(trim1) at=$&read_time
-  meas tran bit2 find v(trim2) at=$&read_time
-  meas tran bit3 find v(trim3) at=$&read_time
-  meas tran bit4 find v(trim4) at=$&read_time
-  let trim = (bit0 gt half) + 2*(bit1 gt half) + 4*(bit2 gt half) + 8*(bit3 gt half) - 16*(bit4 gt half)
-  echo "reset held $&held_us us after the supply: trim $&trim"
-  let frame = frame + 1
-end
-let settled_trim = trim
-print settled_trim
+meas tran on0 find v(trim0) at=409.5u
+meas tran on1 find v(trim1) at=409.5u
+meas tran on2 find v(trim2) at=409.5u
+meas tran on3 find v(trim3) at=409.5u
+meas tran on4 find v(trim4) at=409.5u
+meas tran settled0 find v(trim0) at=852.5u
+meas tran settled1 find v(trim1) at=852.5u
+meas tran settled2 find v(trim2) at=852.5u
+meas tran settled3 find v(trim3) at=852.5u
+meas tran settled4 find v(trim4) at=852.5u
+let power_on_trim = (on0 gt half) + 2*(on1 gt half) + 4*(on2 gt half) + 8*(on3 gt half) - 16*(on4 gt half)
+let settled_trim = (settled0 gt half) + 2*(settled1 gt half) + 4*(settled2 gt half) + 8*(settled3 gt half) - 16*(settled4 gt half)
+let trim_difference = abs(power_on_trim - settled_trim)
+print power_on_trim settled_trim trim_difference
+
+* comparator rise in each calibration frame, after the ramp has turned, so
+* that the two calibrations compare to a fraction of an LSB
+meas tran rise_power_on when v(cmp)=$&half rise=1 td=351.5u
+meas tran rise_settled when v(cmp)=$&half rise=1 td=794.5u
+let calibration_shift_lsb = abs((rise_power_on - 311.5u) - (rise_settled - 754.5u))/1u
+print calibration_shift_lsb
 .endc
 .end

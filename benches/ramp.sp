@@ -5,7 +5,7 @@
 * supply and reference
 Vdd vdd 0 {vdd}
 Iref vdd iref 100n
-Xbias iref vbp vbc vcm_a vcm_w icmp iramp vdd 0 bias
+Xbias iref vbp vbc vcm_a vcm_w vbn iramp vref vdd 0 bias
 
 * reset level from four idle multipliers into the loads, as in the column
 Xg0 vcm_a vcm_a vcm_w vcm_w outp outn vbp vbc vdd gilbert
@@ -19,20 +19,20 @@ Cwn outn 0 42f
 
 * controls through the kit drivers, reset until 10 us and then a fall of 36
 * periods, ten more than the column's, so that the sink is seen down to about
-* 45 mV below outn
+* 45 mV below vref
 Vrst ramp_rst 0 PWL(0 {vdd} 10u {vdd} 10.005u 0)
 Vdn ramp_dn 0 PWL(0 0 10u 0 10.005u {vdd} 46u {vdd} 46.005u 0)
 Xdrv 0 0 0 0 0 ramp_rst ramp_dn write_a write_a_b write_b write_b_b
 + read_a read_a_b read_b read_b_b precharge precharge_b reset reset_b down vdd 0 drivers
 
 * ramp, loaded by the comparator as in the column
-Xramp ramp outn iramp reset reset_b down vdd 0 ramp
-Xcmp ramp outp cmp icmp vdd 0 comparator
+Xramp ramp vref iramp reset reset_b down vdd 0 ramp
+Xcmp ramp vref outp outn cmp vbn iref vdd 0 comparator
 Cwramp ramp 0 10f
 
 .control
 set num_threads=1
-save v(ramp) v(outn)
+save v(ramp) v(vref)
 echo "ramp bench: reset, 36 periods of fall, then the rise"
 tran 20n 128u 0 50n
 
@@ -47,19 +47,19 @@ meas tran fall_end find v(ramp) at=32u
 let fall_lsb = (fall_start - fall_end)/18*1000/lsb_mv
 
 * depth after the column's 26 periods
-meas tran outn_v find v(outn) at=36u
+meas tran vref_v find v(vref) at=36u
 meas tran ramp_26 find v(ramp) at=36u
-let depth_lsb = (outn_v - ramp_26)*1000/lsb_mv
+let depth_lsb = (vref_v - ramp_26)*1000/lsb_mv
 
-* slopes at the ends of the range, about 45 mV below and 50 mV above outn
+* slopes at the ends of the range, about 45 mV below and 50 mV above vref
 meas tran low_start find v(ramp) at=39u
 meas tran low_end find v(ramp) at=46u
 let bottom_fall_lsb = (low_start - low_end)/7*1000/lsb_mv
 meas tran high_start find v(ramp) at=116u
 meas tran high_end find v(ramp) at=126u
 let top_rise_lsb = (high_end - high_start)/10*1000/lsb_mv
-let top_mv = (high_end - outn_v)*1000
-let bottom_mv = (outn_v - low_end)*1000
+let top_mv = (high_end - vref_v)*1000
+let bottom_mv = (vref_v - low_end)*1000
 print lsb_mv fall_lsb depth_lsb bottom_fall_lsb bottom_mv top_rise_lsb top_mv
 .endc
 .end

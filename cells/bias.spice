@@ -1,5 +1,5 @@
 * Bias of the column
-.subckt bias iref vbp vbc vcm_a vcm_w icmp iramp vdd vss
+.subckt bias iref vbp vbc vcm_a vcm_w vbn iramp vref vdd vss
 
 * reference stack, 100 nA from the bench
 * The diode is a 4 by 4 array of L = 2 units, the channel of the branch
@@ -45,10 +45,6 @@ XMca vcm_a vcm_a vcm_w vcm_w sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58
 * that the kick of a precharge has settled before the count
 XMs3 vcm_a vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* comparator reference, 10 nA
-XMs4 s4 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMs4c icmp iref s4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
 * ramp reference, 6 nA, three long units in series for matching, their
 * width trimmed to hold the LSB at tt
 XMs5 s5 vbn s6 vss sky130_fd_pr__nfet_01v8 w=1.88 l=20 ad=0.545 as=0.545 pd=4.34 ps=4.34
@@ -56,9 +52,18 @@ XMs6 s6 vbn s7 vss sky130_fd_pr__nfet_01v8 w=1.88 l=20 ad=0.545 as=0.545 pd=4.34
 XMs7 s7 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.88 l=20 ad=0.545 as=0.545 pd=4.34 ps=4.34
 XMs5c iramp iref s5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
+* row reference: a replica tail into one unit of the summing load, the
+* same current density as each load at zero sum, so the ramp pairs sit at the
+* sum pairs' common mode at every corner
+XMq1 q1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMq1c vref vbc q1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMq2 vref vref vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
 * decoupling
 XCw vcm_w vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCa vcm_a vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 XCc vbc vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* vref: small enough that the ramp's reset charge settles before the next fall
+XCr vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends bias

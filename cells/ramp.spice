@@ -1,5 +1,5 @@
 * Single-slope ramp
-.subckt ramp ramp outn iramp reset reset_b down vdd vss
+.subckt ramp ramp vref iramp reset reset_b down vdd vss
 
 * Every current here is a repeated pfet unit (4/20, 80 um2) or nfet unit
 * (2/20, 40 um2). Near weak inversion only threshold mismatch sets a ratio,
@@ -39,9 +39,9 @@ XMd ramp down sk vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=
 XMdp park down_b sk vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMf vdd iramp park vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* reset to the reference load
-XMrn ramp reset outn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMrp ramp reset_b outn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* reset to the row reference
+XMrn ramp reset vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMrp ramp reset_b vref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ramp capacitor, 2 pF
 XCr ramp vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32

@@ -3,10 +3,11 @@ Crossing runs
 
 The column, intermod and droop benches were run once outside CI at the
 crossings that the specification's ranges allow, with the two commands of
-``make crossings`` on 2026-12-22, on the core as now drawn (4/4 weight pairs,
-three storage units a weight set) and extracted. Slow and cold is the
-ss_cold corner of every CI run. Fast and hot at low supply is ff_hot with vdd
-set to 1.71 V. Passives against transistors are two corners of
+``make crossings`` on 2026-12-22, on the converter with the
+differential-difference comparator, the ramp reset to vref and the row
+control, with the core extracted. Slow and cold is the ss_cold corner of
+every CI run. Fast and hot at low supply is ff_hot with vdd set to 1.71 V.
+Passives against transistors are two corners of
 ``signoff/crossings/crossings.toml``: ss transistors at 1.71 V and 0 C with
 low resistors and capacitors (ss_cold_caplow), and ff transistors at 1.89 V
 and 70 C with high resistors and capacitors (ff_hot_caphigh). The droop bench
@@ -22,29 +23,29 @@ because its row is a mismatch statistic at tt.
      - ss_cold_caplow
      - ff_hot_caphigh
    * - span_codes
-     - 23
+     - 24
      - 20
-     - 28
+     - 29
    * - calibration code, then codes zero, full, negfull
-     - -2, then 0, 11, -12
+     - -2, then 0, 12, -12
      - -1, then 0, 10, -10
-     - -3, then 0, 14, -14
+     - -3, then 0, 15, -14
    * - codes Sobel, Laplacian, steered, overrange
-     - -5, 4, 5, -13
-     - -4, 3, 5, -11
-     - -6, 6, 7, -15
+     - -5, 4, 6, -12
+     - -4, 4, 5, -10
+     - -6, 5, 7, -16
    * - kernel_error_lsb
-     - 0.33
+     - 0.41
      - 0.50
-     - 1.10
+     - 0.38
    * - span_codes over 5 mismatch samples
-     - 22 to 23
-     - 19 to 20
-     - 27 to 29
+     - 22 to 24
+     - 19 to 21
+     - 27 to 30
    * - kernel_error_lsb over 5 mismatch samples
-     - 0.33 to 1.88
+     - 0.88 to 1.53
      - 0.50 to 1.34
-     - 0.48 to 1.48
+     - 0.38 to 1.25
    * - spur_dbc
      - -41.1
      - -38.9
@@ -54,52 +55,59 @@ because its row is a mismatch statistic at tt.
      - 0.006
      - 0.029
    * - analog_power_uw
-     - 1.06
-     - 0.87
      - 1.29
+     - 1.08
+     - 1.53
 
-Every conversion latched with the right sign and without overflow, and the
-calibrated zero read 0 in every run and sample. Every row that is judged at
-these corners was met on matched devices and with mismatch. The rows held to
-tt alone (function_typical, kernels_typical) are printed at these corners too
-and are not judged there. With the ramp current nearly level over the
-corners, the span follows the MIM corner alone, so ss_cold_caplow comes to 19
-to 20 codes, one or two above the 18 of function_corners. That row is met
-there, with little room.
+Every conversion latched with the right sign and without overflow. The
+calibrated zero read 0 in every run and sample but one sample at
+ss_cold_caplow, where it read -1. Every row that is judged at these corners
+was met on matched devices and with mismatch. The rows held to tt alone
+(function_typical, kernels_typical) are printed at these corners too and are
+not judged there. The span follows the MIM corner, so ss_cold_caplow comes to
+19 to 21 codes, one to three above the 18 of function_corners, and
+ff_hot_caphigh to 27 to 30, where the positive full scale reads +15, the top
+code, at nominal devices. Both ends of function_corners are therefore met
+there with little room.
 
-Power-up and reset hold time
-----------------------------
+Power-up with a power-on reset
+------------------------------
 
 ``make powerup`` ramps vdd and the 100 nA reference from zero to their ss_cold
 values in 10 us (``uic``, 1.71 V, 0 C, ss, high R and C, core extracted), with
-every operand at its common mode. rst_n is first released 10, 40 or 70 us
-after vdd and iref are valid (three runs), and then pulsed low every 101 us,
-so each calibration frame starts as if reset had been held that long. The run
-was made on 2026-12-21 on the tree that carries the matched ramp, and made
-again on 2026-12-22 on the core with 4/4 weight pairs, which gave the same
-trims.
+every operand at its common mode, and releases rst_n as vdd reaches its
+level, as a power-on reset would. The control runs its three waiting frames
+and calibrates from 311.5 us. rst_n is then pulsed low at 450 us, and the
+column calibrates again from 754.5 us, on mirrors that have long settled.
+The run was made on 2026-12-22.
 
 .. list-table::
    :header-rows: 1
 
-   * - rst_n held after power-up (us)
+   * - Calibration
      - trim
-   * - 10, 40, 70
-     - 12, -12, -12
-   * - 111, 141
-     - -12, -12
-   * - 171
-     - -2
-   * - 212 and every later one up to 777
+     - comparator rise after the frame start
+   * - after the power-on reset
      - -1
+     - 64.58 us
+   * - after a second reset, settled
+     - -1
+     - 64.58 us
 
-The settled trim is -1. A calibration lands within one code of it once rst_n
-has been held for 171 us, and exactly on it from 212 us. Hold rst_n low for
-at least 250 us after vdd and iref are valid. The time is set by the ramp's
-mirrors, whose 80 um2 units carry about 1 pF of gate at a few nA.
+The two calibrations agree to 0.0001 of a period, so the column needs no
+reset hold time after power-up. The three waiting frames (300 us) cover the
+ramp's mirrors, whose 80 um2 units carry about 1 pF of gate at a few nA. In
+the earlier control, which calibrated in the first frame after a release, a
+calibration landed within one code of the settled trim only after rst_n had
+been held for 171 us (``make powerup``, 2026-12-22, on the column's earlier
+comparator).
 
 Kernel error with mismatch at the crossings
 -------------------------------------------
+
+This section records a finding on the column's earlier converter, whose
+single-pair comparator compared the ramp with outp and whose ramp reset to
+outn.
 
 With the 2/2 weight pairs of the first drawn core, the kernel error with
 mismatch, a row judged at ss_cold only, reached 2.88 LSB at ff_hot at 1.71 V
@@ -165,11 +173,11 @@ the stretch row's 1.5, and the rise is in the unchanged ramp and comparator,
 whose draws moved with the netlist.
 
 The change was then drawn (the core grew from 166.8 by 79.3 um to 182.8 by
-151.7 um) and run on the extracted core, in CI and at the crossings. The
-table at the top of this page holds the crossings: the worst kernel error
-with mismatch is now 1.88 LSB at ff_hot at 1.71 V and 1.48 LSB at
-ff_hot_caphigh, and no sample overflows. In CI (``signoff run
-signoff/akasha_column.toml``) kernels_mismatch reads 0.41 to 1.41 LSB at
-ss_cold, against 0.80 to 2.41 before, and the extracted offset sigma is
-1.22 LSB, against 1.29 before, so the stretch row is met there. The finding
-is closed.
+151.7 um) and run on the extracted core, in CI and at the crossings. On
+that converter the worst kernel error with mismatch at the crossings was
+1.88 LSB at ff_hot at 1.71 V and 1.48 LSB at ff_hot_caphigh, and no sample
+overflowed. In CI (``signoff run signoff/akasha_column.toml``)
+kernels_mismatch read 0.41 to 1.41 LSB at ss_cold, against 0.80 to 2.41
+before, and the extracted offset sigma was 1.22 LSB, against 1.29 before.
+The finding is closed, and on the present converter the crossings give at
+most 1.53 LSB (the table at the top of this page).

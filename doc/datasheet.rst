@@ -7,8 +7,10 @@ returns their dot product as a signed 5-bit code every 100 clock periods, which
 is 10,000 results per second at its 1 MHz clock. Each pair is multiplied by a
 subthreshold PMOS Gilbert cell, the four differential currents are summed into
 two diode-connected NMOS loads, and a single-slope converter turns the load
-voltage into the code. The first frame after every reset calibrates the
-column's zero.
+voltage into the code. Its comparator compares the ramp against a shared
+reference with the load voltage, so several columns can share one ramp, and
+the same cells build a row of four (see "Row of four columns"). The first
+conversion after every reset calibrates each column's zero.
 
 The column follows the analog arithmetic unit of the focal-plane processor in
 "A Multi-Processing 10 000 frames/s CMOS Image Sensor for Machine Vision"
@@ -22,12 +24,13 @@ Block diagram
     a_in[3:0] --> amem x4 --> a[3:0] --+
     w_in[3:0] --> amem x4 --> w[3:0] --+--> gilbert x4 --> outp, outn --> load
                                        |                     |      |
-    iref --> bias --> vbp, vbc, vcm_a, vcm_w                 |      +--> ramp reset level
-                  --> icmp, iramp                            v      |
-                                          comparator (ramp vs outp) <-- ramp (MIM, iramp)
-                                               | cmp
-    clk, rst_n --> column_ctrl (SystemVerilog) +--> drivers --> write, read, precharge, reset, down
-                                               +--> code[4:0], valid, overflow, load, trim[4:0]
+    iref --> bias --> vbp, vbc, vcm_a, vcm_w, vbn, iramp     |      |
+                  --> vref (replica load) --------+          v      v
+                                                  +--> comparator: ramp - vref against outp - outn
+                                                  +--> ramp (MIM, iramp), reset to vref
+                                                             | cmp
+    clk, rst_n --> row_ctrl, N = 1 (SystemVerilog) ----------+--> drivers --> write, read, precharge, reset, down
+                                                             +--> code[4:0], valid, overflow, load, trim[4:0]
 
 Every memory cell holds two sets of its operand on MIM capacitors (0.51 pF a
 set for an activation, 1.53 pF for a weight), so that one set is converted
@@ -46,8 +49,8 @@ and gives a positive code.
 One frame is 100 clock periods. While load is high (phases 61 to 95) the idle
 set follows a_in and w_in, so your operands must be settled there by phase 61
 and held until phase 95. In the next frame that set is read and converted,
-and its code appears with valid high for one period at phase 83 plus trim.
-The code is held until the next one.
+and its code appears with valid high for one period in phase 95, whatever
+the trim. The code is held until the next one.
 
 The code is the dot product scaled by the converter, with zero at code 0. At
 tt a summed input of +4 reads +12 and -4 reads -12. For a dot product in
@@ -62,18 +65,25 @@ within -4.4 to +4 never overflow at the three corners.
 Reset and calibration
 ---------------------
 
-After power-up, hold rst_n low for at least 250 us after vdd and iref are
-valid. The ramp's nA mirrors settle slowly, and at ss_cold a calibration
-lands within one code of its settled value only after 171 us of reset (see
-doc/crossing_runs.rst, ``make powerup``).
+rst_n may be asserted and released at any time, with no relation to the
+clock. It clears every register at once, and its release is synchronised
+inside the control by two registers. After every release the control runs
+three ordinary frames with valid low, which give the ramp's nA mirrors time
+to settle after power-up, and then a calibration frame. You can therefore
+drive rst_n from a power-on reset that releases as soon as vdd is valid. At
+ss_cold that calibration gives the same trim as a calibration on a settled
+column (see doc/crossing_runs.rst, ``make powerup``).
 
-The first frame after every reset is a calibration frame. Both read gates
-stay open and the precharge stays closed, so every multiplier sees exactly
-zero. The frame converts as usual, shows its code and overflow with valid low,
-and stores the code, saturated to -12 and +12, on trim[4:0]. Every later frame
-opens its count window trim periods later, so the zero conversion reads 0
-within one code. The idle set is written as usual in the calibration frame. To
-recalibrate, assert rst_n again.
+In the calibration frame both read gates stay open and the precharge stays
+closed, so every multiplier sees exactly zero. The frame converts as usual,
+shows its code and overflow with valid low, and stores the code, saturated
+to -12 and +12, on trim[4:0]. Every later frame opens its count window trim
+periods later, so the zero conversion reads 0 within one code. The idle set
+is written as usual in the waiting and calibration frames. Phase 0 of the
+first waiting frame starts at the second rising clock edge after the
+release, and the first valid code appears 495 periods after that edge. It is
+the conversion of the set written in the calibration frame. To recalibrate,
+assert rst_n again.
 
 Timing
 ------
@@ -90,13 +100,13 @@ Timing
      - pre open, read gates still open
    * - 2 to 98
      - read gates of the active set closed
-   * - 0 to 9, and after the count window to 99
-     - ramp held at outn
+   * - 0 to 9, and 93 to 99
+     - ramp held at vref
    * - 10 to 35
      - ramp falls 26 LSB
    * - 49 to 80, plus trim
      - count window, 32 periods
-   * - 83, plus trim
+   * - 95
      - code, overflow and valid updated, valid high for one period
    * - 61 to 95
      - write gates of the idle set closed, load high
@@ -147,7 +157,8 @@ Ports
      - 1 MHz conversion clock
    * - rst_n
      - input
-     - asynchronous reset, active low, starts a calibration frame
+     - reset, active low, asserted at any time, released through two
+       registers, followed by three waiting frames and a calibration frame
    * - cmp
      - input
      - comparator output, synchronised inside by two registers
@@ -231,36 +242,36 @@ model fitted at the same corner. Mismatch rows use fixed seeds.
    * - Span, every corner (function_corners)
      - 18 to 30 codes
      - 24
-     - 24
+     - 25
      - 23
      - extracted
    * - Span with mismatch, 5 samples (function_mismatch)
      - 18 to 30 codes
      -
-     - 24 to 25
+     - 25 to 26
      -
      - extracted
    * - Worst kernel error, typical (kernels_typical)
      - 1.5 LSB
-     - 0.41
+     - 0.80
      -
      -
      - extracted
    * - Worst kernel error, every corner (kernels_corners)
      - 2.5 LSB
-     - 0.41
-     - 0.41
+     - 0.80
+     - 0.53
      - 0.33
      - extracted
    * - Worst kernel error with mismatch, 5 samples (kernels_mismatch)
      - 2.5 LSB
      -
-     - 0.41 to 1.41
+     - 0.41 to 1.05
      -
      - extracted
    * - Output offset sigma, 30 samples (offset_sigma, and its stretch row)
      - 3 LSB (stretch 1.5 LSB)
-     - 1.22
+     - 1.76 (stretch missed)
      -
      -
      - extracted
@@ -278,38 +289,38 @@ model fitted at the same corner. Mismatch rows use fixed seeds.
      - schematic
    * - Analog power at 10,000 results per second (analog_power)
      - 4 uW
-     - 1.00
+     - 1.25
      -
      -
      - extracted
    * - Logic power, routed (logic_power)
      - 4 uW
-     - 2.54
+     - 1.97
      -
      -
      - routed netlist
    * - Analog and logic power (power goal)
      - 4 uW
-     - 3.54
+     - 3.22
      -
      -
      - extracted and routed
    * - Model against transistors on the kernels (model_agreement)
      - 1 LSB
-     - 0
-     - 0
+     - 0.64
+     - 1.0
      - 0
      - model and extracted
    * - Integral nonlinearity, stretch (model_inl)
      - 0.75 LSB
-     - 0.25
-     - 0.34
-     - 0.18
+     - 0.19
+     - 0.21
+     - 0.29
      - model
    * - Span of the fitted model (model_span, own row)
      - 18 to 30 codes
-     - 24
-     - 24
+     - 23
+     - 25
      - 23
      - model
    * - Failures of the logic testbench (logic_bench)
@@ -332,13 +343,13 @@ model fitted at the same corner. Mismatch rows use fixed seeds.
      - routed netlist
    * - Worst setup slack, slow and fast, 5% derate (setup_slack)
      - 0 ns or more
-     - 8.64
+     - 8.74
      -
      -
      - routed netlist
    * - Worst hold slack, slow and fast, 5% derate (hold_slack)
      - 0 ns or more
-     - 0.180
+     - 0.060
      -
      -
      - routed netlist
@@ -351,18 +362,18 @@ model fitted at the same corner. Mismatch rows use fixed seeds.
    * - Ramp fall per down period (ramp_fall, own row)
      - 0.9 to 1.1 LSB
      - 0.992
-     - 1.000
-     - 0.989
+     - 0.999
+     - 0.993
      - schematic
    * - Sigma of the ramp fall, 30 samples (ramp_fall_mismatch, own row)
      - 0.03 LSB
-     - 0.020
+     - 0.024
      -
      -
      - schematic
    * - LSB spread, 30 samples (ramp_lsb_mismatch, own row)
      - 0.03
-     - 0.020
+     - 0.017
      -
      -
      - schematic
@@ -376,7 +387,10 @@ model fitted at the same corner. Mismatch rows use fixed seeds.
 The routed flow's slack is the worst of its slow (ss, 100 C, 1.60 V) and
 fast (ff, -40 C, 1.95 V) Liberty corners, each timed on its own. The setup
 figure is the 10 ns bound on cmp into the first synchroniser register, and
-every clocked path has about 799 ns of slack. The drawn core also passes the
+the hold figure is the removal check of the synchronised reset at the fast
+corner. The offset's stretch row (1.5 LSB), met by the column's earlier
+single-pair comparator, is missed since the second input pair was added (see
+doc/design_notes.rst). The drawn core also passes the
 KLayout and Magic design rules with no error and matches its schematic in
 LVS (``signoff run signoff/core.toml``).
 
@@ -404,7 +418,7 @@ frame:
    * - full scale
      - 4
      - 12
-     - 12
+     - 13
      - 11
    * - negative full scale
      - -4
@@ -418,8 +432,8 @@ frame:
      - -5
    * - Laplacian partial sum
      - 1.4
-     - 4
-     - 4
+     - 5
+     - 5
      - 4
    * - steered to 30 degrees
      - 1.862
@@ -435,12 +449,12 @@ frame:
 Power
 -----
 
-Analog power is 1.00 uW at tt over five whole frames of the column bench,
+Analog power is 1.25 uW at tt over five whole frames of the column bench,
 the 100 nA reference included. The split by block comes from
 ``benches/power_split.sp`` (``signoff sim signoff/crossings/datasheet.toml
-power_split --corner tt``, extracted core), which runs one frame of the
-column's controls with every block on its own supply source. Its total is
-0.95 uW, because it leaves out the writer's operand steps and the logic's
+power_split --corner tt``, extracted core, 2026-12-22), which runs one frame
+of the column's controls with every block on its own supply source. Its total
+is 1.21 uW, because it leaves out the writer's operand steps and the logic's
 bridges of the column bench.
 
 .. list-table::
@@ -450,24 +464,27 @@ bridges of the column bench.
      - Power at tt (uW)
    * - reference current (100 nA from vdd)
      - 0.18
-   * - bias
-     - 0.19
+   * - bias, with the replica load for vref
+     - 0.28
    * - core (multiplier tails into the loads)
      - 0.35
-   * - comparator
-     - 0.19
+   * - comparator (two 70 nA tails, 20 nA second stage, 10 nA bias line)
+     - 0.36
    * - ramp
      - 0.03
    * - drivers
      - 0.02
-   * - conversion control, routed (registers 1.65, clock tree 0.58, other cells 0.32)
-     - 2.54
+   * - conversion control, routed, N = 1
+     - 1.97
    * - total, analog from the column bench and logic from the flow
-     - 3.54
+     - 3.22
 
 The logic figure is the routed flow's report at the typical Liberty corner
-(tt, 25 C, 1.80 V), with the switching activity of the logic testbench's
-steady group (16 frames of conversions) simulated on the routed netlist.
+(tt, 25 C, 1.80 V), with the switching activity of the logic testbench
+simulated on the routed netlist. The count, code, overflow and trim registers
+are clocked through the kit's integrated clock gate only in their own phases,
+and the clock tree is built without insertion delay. Together these took the
+control from 2.54 to 1.97 uW.
 
 Noise
 -----
@@ -478,8 +495,9 @@ comes from ``.noise`` of the extracted core with its read nodes following
 their inputs, and of the comparator biased at its trip point
 (``make noise`` on 2026-12-22, ``benches/noise.sp``), each integrated from 1 Hz to 100 MHz
 and taken in LSB with 1 LSB = 1.244 mV. The core's band is set by the loads
-and the summing-line capacitance (about 0.56 MHz), and the comparator's is
-that of its first stage (about 60 kHz), referred to its input.
+and the summing-line capacitance, which now includes the comparator's second
+input pair (about 0.5 MHz), and the comparator's is that of its first stage
+(about 120 kHz), referred to its input.
 
 .. list-table::
    :header-rows: 1
@@ -489,23 +507,165 @@ that of its first stage (about 60 kHz), referred to its input.
      - ss_cold
      - ff_hot
    * - core, v(outp, outn), full scale (mV rms)
+     - 0.154
+     - 0.143
+     - 0.167
+   * - comparator, both input pairs, input-referred (mV rms)
+     - 0.198
      - 0.189
-     - 0.174
-     - 0.210
-   * - comparator, input-referred (mV rms)
-     - 0.111
-     - 0.108
-     - 0.117
+     - 0.208
    * - total (LSB rms)
-     - 0.18
-     - 0.16
+     - 0.20
      - 0.19
+     - 0.21
 
 The estimate leaves out the ramp's current noise, which ``.noise`` cannot
 reach across the fall and the rise, and the ramp's reset kT/C of about 45 uV.
 A hand estimate puts the ramp's share at 0.1 to 0.2 mV rms, as large as the
 core's. With about 0.2 LSB rms, a conversion within 0.5 LSB of a code edge
 can read either code.
+
+Row of four columns
+-------------------
+
+``row4`` puts four columns on one ramp: one bias, four drawn cores, four
+comparators, one ramp (``ramp_row``) and one set of drivers
+(``drivers_row``), controlled by ``row_ctrl`` with N = 4. You write and read
+each column as you would a single column, through a_in0_k to a_in3_k and
+w_in0_k to w_in3_k for column k, in the same phases. Every column publishes
+its code and overflow in phase 95 with one valid, and has its own trim from
+the one calibration frame, so you correct each column with its own zero and
+full-scale conversions. The timing, the reset and the calibration are those
+of the column.
+
+The ramp carries four comparator gates, so ``ramp_row`` has twice the
+column's ramp current and a 3.6 pF capacitor, and one LSB is within 2% of the
+column's. vref is one line from the bias's replica load, decoupled by 1.8 pF,
+and the ramp resets to it in phases 93 to 99 and 0 to 9. The memory lines
+carry four cores' gates, so ``drivers_row`` drives them with buf_4 and inv_4
+cells.
+
+.. list-table:: row4
+   :header-rows: 1
+   :widths: 25 15 60
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.71 to 1.89 V
+   * - iref
+     - input
+     - 100 nA reference current into the pin
+   * - a_in0_k to a_in3_k
+     - analog input
+     - activations of column k (k = 0 to 3), vcm_a plus or minus 50 mV
+   * - w_in0_k to w_in3_k
+     - analog input
+     - weights of column k, vcm_w plus or minus 50 mV
+   * - vcm_a, vcm_w
+     - analog output
+     - common modes for your writer, drawing no current
+   * - wr_a, wr_b, rd_a, rd_b, pre, ramp_rst, ramp_dn
+     - input
+     - controls from row_ctrl, through the row's drivers
+   * - cmp_0 to cmp_3
+     - output
+     - comparator outputs to row_ctrl
+
+.. list-table:: row_ctrl, N columns (column_ctrl is N = 1)
+   :header-rows: 1
+   :widths: 25 15 60
+
+   * - Port
+     - Direction
+     - Description
+   * - clk, rst_n
+     - input
+     - as for column_ctrl
+   * - cmp[N-1:0]
+     - input
+     - comparator outputs, each synchronised inside by two registers
+   * - wr_a, wr_b, rd_a, rd_b, pre, ramp_rst, ramp_dn, load
+     - output
+     - shared gate controls
+   * - code[5N-1:0], overflow[N-1:0], trim[5N-1:0]
+     - output
+     - column k in bits 5k+4 to 5k of code and trim, and bit k of overflow
+   * - valid
+     - output
+     - high for one period in phase 95, for every column at once
+
+The row bench (``benches/row.sp``, ``make row``) runs the four extracted cores
+with ``row_ctrl`` through d_cosim. After the three waiting frames and the
+calibration frame, five frames rotate zero, both full scales and the kernels
+through the columns, so that every column has its own correction points.
+Column 0 holds zero in frames 1 and 2, while the other three sit at positive
+and then at negative full scale. These figures come from one run of
+``signoff run signoff/row.toml`` (2026-12-22, cores extracted, the other
+blocks schematic, mismatch samples at ss_cold with fixed seeds).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_cold, 3 samples
+   * - span of every column
+     - 18 to 30 codes
+     - 24 to 25
+     - 26
+     - 24
+     - 24 to 27
+   * - worst kernel error of any column
+     - 1.5 LSB at tt, 2.5 LSB
+     - 0.80
+     - 0.55
+     - 0.41
+     - 1.48
+   * - largest calibrated zero code
+     - 1 code
+     - 0
+     - 0
+     - 0
+     - 1
+   * - conversions with overflow
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - crosstalk
+     - 0.25 LSB
+     - 0.019
+     - 0.0005
+     - 0.0019
+     - 0.005
+   * - analog power a column
+     -
+     - 0.88 uW
+     - 0.74 uW
+     - 1.12 uW
+     -
+
+Crosstalk is the move of column 0's comparator rise between frames 1 and 2,
+in clock periods, taken from the comparator's output waveform. Each
+comparator's first stage is clamped by a diode, so no pair device leaves
+saturation after a trip and the moving tails do not reach the shared ramp.
+The coupling proved far weaker than planned, and the row's crosstalk stays
+under 0.02 LSB with the clamps and without one of them (see the design
+notes).
+
+Power a column at tt is 0.88 uW of analog power (the row bench's supply
+power over five frames, divided by four) and 0.85 uW of logic (the routed
+``row_ctrl`` at N = 4, 3.38 uW, divided by four), 1.72 uW in all, against
+3.22 uW for a column on its own. ``row_ctrl`` at N = 4 routes with no
+violation and has 7.78 ns of setup and 0.063 ns of hold slack at its slow and
+fast corners.
 
 The real-number model
 ---------------------
@@ -518,7 +678,11 @@ n U_T ln of their currents, each read node is the stored operand times the
 memory's read gain plus its pedestal, with a droop while it is read, the ramp
 falls and rises at rates that depend on the comparator's state, with steps at
 its release and turn, and the comparator trips on an offset with separate
-rise and fall delays. Its defaults are the block fits at tt.
+rise and fall delays. Its ramp starts at outn and its comparator compares
+the ramp with outp, which is the differential-difference comparator's
+V(ramp) - V(vref) = V(outp) - V(outn) with the ramp referred from vref to
+outn, so the fits refer the ramp deck's record the same way. Its defaults are
+the block fits at tt.
 
 The model bench (``make model``) fits these parameters at each corner from
 five block decks in ``benches/model``: a DC sweep of every multiplier into
@@ -527,8 +691,8 @@ ramp with the comparator on it at the column's phases, and a DC sweep of the
 comparator. It then runs the model and the transistor column on the same
 conversions and prints model_agreement, and the model over 161 summed inputs
 from -4 to +4 for model_inl. To run the model on your own operands, compile
-it with Icarus (``iverilog -g2012 rtl/column_ctrl.sv model/column_analog.sv
-model/column_model_tb.sv``) and give vvp a file of conversions, one line of
+it with Icarus (``iverilog -g2012 rtl/row_ctrl.sv rtl/column_ctrl.sv
+model/column_analog.sv model/column_model_tb.sv``) and give vvp a file of conversions, one line of
 four activations and four weights in normalised units each, as
 ``+conversions=FILE +results=FILE``, and optionally the fits of a corner as
 ``+parameters=FILE`` (the model bench writes them into its run folder as
@@ -543,9 +707,9 @@ Sobel, Laplacian and 30-degree steered masks, as four-tap partial sums (980 in
 all). Each code is compared with numpy's sum after the same two-point
 correction.
 
-In the image run of ``make image`` (model fitted at tt, 2026-12-22) the
-model's zero conversion reads 0 and its +4 conversion 12, and no partial sum
-overflows.
+In the image run of ``make image`` (model fitted at tt on the
+differential-difference comparator, 2026-12-22) the model's zero conversion
+reads 0 and its +4 conversion 11, and no partial sum overflows.
 
 .. list-table::
    :header-rows: 1
@@ -556,23 +720,24 @@ overflows.
      - RMS error (LSB)
    * - Sobel
      - 392
-     - 0.80
-     - 0.32
+     - 1.40
+     - 0.41
    * - Laplacian
      - 392
-     - 0.60
-     - 0.46
+     - 1.15
+     - 0.51
    * - steered to 30 degrees
      - 196
-     - 0.76
-     - 0.27
+     - 1.19
+     - 0.43
    * - all
      - 980
-     - 0.80
-     - 0.37
+     - 1.40
+     - 0.46
 
 These are model figures. The rounding of a code alone gives up to 0.5 LSB
-and about 0.29 LSB rms.
+and about 0.29 LSB rms. On the column's earlier comparator the model read
++4 as 12 and the worst error was 0.80 LSB.
 
 Plots
 -----
@@ -612,12 +777,19 @@ Open items
 ----------
 
 Every row of the specification is met at the three corners, and
-``signoff run`` ends in SIGNOFF PASS on both configurations, so
-``signoff/pending`` lists nothing. The runs at the crossings of the ranges
-and after power-up are recorded in doc/crossing_runs.rst. Keep in mind:
+``signoff run`` ends in SIGNOFF PASS on ``signoff/akasha_column.toml`` and
+``signoff/core.toml``. On ``signoff/row.toml`` every row is met, and the run
+ends in SIGNOFF OPEN on the one item in ``signoff/pending``: the planted fault
+that leaves one column's first-stage clamp out is not caught by the
+crosstalk row, because the coupling that the clamp removes is far below the
+row's limit. The runs at the crossings of the ranges and after power-up are
+recorded in doc/crossing_runs.rst. Keep in mind:
 
+* The offset sigma (1.76 LSB) meets its row and misses the stretch row of
+  1.5 LSB.
 * The noise figures are estimates from ``.noise``, and leave out the ramp.
-* At ss transistors with low resistors and capacitors the span comes to 19 to
-  20 codes, close to the 18 of function_corners.
-* The model reads one code off the transistors wherever a trip lies within a
-  few hundredths of a period of a clock edge (see the design notes).
+* At ss transistors with low resistors and capacitors the span comes close to
+  the 18 of function_corners (see doc/crossing_runs.rst).
+* The model reads one code off the transistors in some conversions, and
+  model_agreement reads 1.0 LSB at ss_cold, at its limit (see the design
+  notes).

@@ -386,3 +386,78 @@ figures (0.023, 0.019 and 0.073 mV) were mostly that ringing. The bench now
 integrates with Gear's method. A hand run of the droop deck with the
 trapezoidal rule at a reltol of 1e-6, not kept in the tree, gave nearly the
 same figures as Gear's method.
+
+First clamp loading the first stage
+-----------------------------------
+
+The differential-difference comparator's first clamp was a 1/1 nfet diode on
+stage1. It held stage1 at 0.42 to 0.53 V with the ramp 30 mV past the trip,
+but it also conducted at the second stage's threshold, so stage1 moved only
+70 mV for 4 mV of input around the trip at tt (operating points of bias,
+extracted core at zero and one comparator, hand runs not kept). The clamp is
+now a long, narrow 0.42/8 diode. It holds stage1 at 0.57, 0.62 and 0.52 V at
+tt, ss_cold and ff_hot with the ramp 30 mV past the trip, at least 0.4 V
+below the tails, and stage1 crosses the second stage's threshold at every
+corner.
+
+Slow comparator from a large mirror
+-----------------------------------
+
+In the differential-difference comparator the mirror carries both pairs'
+diode-side current, so its threshold mismatch counts twice against one
+pair's gm. The first cut drew it as two 2/20 units in series a side, for
+80 um2 of channel. Its output device sits in triode while the comparator is
+low, and the channel charge that the first stage must then move made the
+rise delay 2.8 us at tt and 3.2 us at ss_cold on a ramp of 1.24 mV a period
+(one comparator on an ideal ramp, hand runs not kept). In the model bench
+the fitted rise delay came to 4.0 us and model_agreement read 0.64, 1.5 and
+1.45 LSB at tt, ss_cold and ff_hot (``signoff sim signoff/akasha_column.toml
+model``, extracted core), against 1 LSB. A single 8/8 device a side gives a
+rise delay of 1.7 us at tt on the same ramp, and model_agreement reads 0.64,
+1.0 and 0 LSB. The offset sigma rose from 1.56 to 1.76 LSB (offset bench, 30
+samples at tt), within the 3 LSB of offset_sigma. A 10/10 mirror gave 1.64
+LSB with a 2.3 us delay, and the column's old 5/5 mirror 2.23 LSB with
+0.9 us.
+
+Offset over the stretch row
+---------------------------
+
+The second input pair adds its own threshold mismatch, so the output offset
+sigma is 1.76 LSB at tt with the 8/8 mirror, against 1.22 LSB for the
+column's single-pair comparator. It meets offset_sigma (3 LSB) and misses the
+stretch row of 1.5 LSB. A mirror twice as large brought it only to 1.53 LSB,
+so the pairs set it. Larger pairs would add gate capacitance to the ramp,
+which moves the LSB and with it the span at every corner, so they were not
+tried.
+
+Kit clock buffer in the column and row benches
+----------------------------------------------
+
+The benches drove the control's clock through a kit buffer. Its fast edges,
+two a period, cost most of the Newton iterations and rejected time points of
+a run. In 80 us of the row bench at tt, the buffer gave 23926 iterations and
+962 rejected time points in 209 s, and a clock fed through its 1k source
+impedance straight to the control's input bridge gave 8607 and 31 in 91 s
+(hand runs of the row deck, not kept). The clock reaches nothing but that
+bridge, so the column, row and power-up benches now feed it without the
+buffer. The reset keeps its kit buffer, because it switches once.
+
+Unclamped comparators on the shared ramp
+----------------------------------------
+
+The plan expected a comparator without its first-stage clamp to put about
+0.6 LSB on the shared ramp each time it trips, through 0.6 pF of gate of the
+ramp device. In the row bench at tt, column 0's comparator rise moves by
+0.019 LSB between the frame where the other three columns sit at positive
+full scale and the frame where they sit at negative full scale, and by
+0.0066 LSB with column 1's clamp left out (``signoff sim signoff/row.toml row
+--corner tt``, the second on a copy patched with
+tests/faults/row_clamp_dropped.patch). While the ramp is above vref the ramp
+device carries a small share of its tail, so its gate couples to the tail
+through little more than overlap capacitance. Without the clamp, an
+operating point with the ramp 30 mV past the trip at tt puts stage1 at
+1.05 V and moves the tails by 6 to 7 mV, as the plan said, but almost none
+of that reaches the ramp. The clamp stays, because it keeps every pair
+device in saturation at every corner. The planted fault that leaves one
+clamp out is therefore not caught by row_crosstalk, and it is listed in
+signoff/pending.

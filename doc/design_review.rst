@@ -5,7 +5,9 @@ The plan was reviewed before design work by reviewers who had no part in it,
 working concrete cases by hand (R1 to R11). A second reading of the plan and
 the specification found two more cases (S1 and S2), which were checked here by
 simulation. The first cut was then run with mismatch, and the amended plan
-(zero calibration and matching) was read once more, which gave R12 to R16. Each row gives the failing case, its severity, the fix as built
+(zero calibration and matching) was read once more, which gave R12 to R16.
+The plan for a row of columns on one ramp was read against the circuit and
+the logic, which gave R17 to R24. Each row gives the failing case, its severity, the fix as built
 (or the reason for none) and the test or run that covers it. "Column bench"
 means ``signoff run signoff/akasha_column.toml``, which runs
 ``benches/column.sp`` at tt, ss_cold and ff_hot on the schematic.
@@ -182,3 +184,75 @@ means ``signoff run signoff/akasha_column.toml``, which runs
        off gate of under 1 fF against 0.5 pF, under 0.02 LSB.
      - Column bench, whose windows cross phase 61 in every frame. Logic
        testbench case window_in_write, with trims up to +12.
+   * - R17
+     - The ramp resets to its own column's outn. On a ramp shared by four
+       columns, column k measures half its own signal plus half of column
+       0's, and its zero moves with the load mismatch between the columns.
+     - serious
+     - A differential-difference comparator in every column (ramp against
+       vref, outn against outp), vref from a replica load in the bias, and
+       the ramp reset to vref. The column and the row use the same bias and
+       comparator cells.
+     - The column's locked rows on the new converter (``signoff run
+       signoff/akasha_column.toml``), and the row bench's span, zero code and
+       kernel error of every column at every corner and with 3 mismatch
+       samples (``signoff run signoff/row.toml``).
+   * - R18
+     - After a trip the first stage rises to the tails, the vref and outp
+       devices leave saturation, and the moving tails couple charge onto the
+       shared ramp, estimated at 0.6 LSB a column.
+     - serious
+     - A long, narrow diode clamps stage1 at 0.52 to 0.62 V, at least 0.4 V
+       below the tails, and stage1 still crosses the second stage's
+       threshold at ss_cold. The coupling proved far smaller than estimated
+       (see the design notes).
+     - row_crosstalk at every corner and row_crosstalk_mismatch in
+       signoff/row.toml. The planted fault row_clamp_dropped is not caught
+       and is listed in signoff/pending.
+   * - R19
+     - A vref sampled for each column stores the column's own first-stage
+       kick from the fall and moves only its negative codes.
+     - serious
+     - No sampled vref. One vref line from the replica load, decoupled by
+       1.8 pF, serves every column.
+     - Row bench: the Sobel and negative full-scale conversions of every
+       column, within the row's kernel and span rows at every corner.
+   * - R20
+     - A row run of four cores at three corners with five mismatch samples
+       takes far longer than CI allows.
+     - moderate
+     - A short row run: calibration and five frames, 3 mismatch samples at
+       ss_cold, the kit clock buffer left out of the benches and a 100 ns
+       step limit in the row deck. The specification's three kernels stay on
+       the column.
+     - CI time of ``.ci/run``, given in each closing note.
+   * - R21
+     - A power-on reset that releases as vdd settles starts the calibration
+       before the nA mirrors have settled.
+     - moderate
+     - After every reset release the control runs three frames with valid
+       low before the calibration frame.
+     - ``make powerup`` with rst_n released as vdd becomes valid, recorded
+       in doc/crossing_runs.rst. Logic testbench case waiting_frames.
+   * - R22
+     - The row budget left out the replica, three comparator bias lines and
+       the second stage, and counted the logic low.
+     - minor
+     - Power is measured, not budgeted: the row bench's analog power and the
+       routed row control's power, each over four.
+     - row_analog_power and row_logic_power in signoff/row.toml, and their
+       goal of 2 uW a column.
+   * - R23
+     - rst_n is released asynchronously, so a release near a clock edge can
+       split the first phase across registers.
+     - moderate
+     - rst_n is asserted asynchronously and released through a two-flop
+       synchroniser inside the control.
+     - Logic testbench case release_near_edge (3 ps either side of an edge),
+       and the flow's recovery and removal checks on the synchronised reset
+       (``make flow``).
+   * - R24
+     - CI skipped the plot test because matplotlib was not installed.
+     - minor
+     - ``.ci/run`` installs matplotlib, and the test has no skip condition.
+     - pytest in ``.ci/run``, with no skipped case.

@@ -2,7 +2,7 @@
 
 # Read the constraints again against the built tree
 set ::clock_tree_built 1
-read_sdc $::env(COLUMN_CTRL_SDC)
+read_sdc $::env(ROW_CTRL_SDC)
 estimate_parasitics -placement
 
 # Repair and legalise

@@ -9,6 +9,10 @@ module column_model_tb;
     // operands change in this phase of the frame that writes them, as in
     // the transistor column's stimulus
     localparam int  OPERAND_PHASE = 40;
+    // every column's result shows in this phase
+    localparam int  RESULT_PHASE = 95;
+    // ordinary frames ahead of the calibration frame after reset
+    localparam int  WAITING_FRAMES = 3;
     localparam int  MAX_CONVERSIONS = 4096;
 
     logic clk = 1'b0;
@@ -95,11 +99,13 @@ module column_model_tb;
         rst_n = 1'b1;
     end
 
-    // Present conversion n in phase 40 of frame n, so that it is written
-    // in frame n and converted in frame n + 1
+    // Present conversion n in phase 40 of frame n after the waiting frames,
+    // counting the calibration frame as 0, so that it is written in frame n
+    // and converted in frame n + 1
     int frame_index = 0;
     always @(posedge clk) begin
-        if (rst_n && control.phase == OPERAND_PHASE && frame_index < conversions) begin
+        if (rst_n && control.row.waiting == 0 && control.row.phase == OPERAND_PHASE
+            && frame_index < conversions) begin
             for (int k = 0; k < 4; k++) begin
                 a[k] = unit_volts * operands[frame_index][k];
                 w[k] = unit_volts * operands[frame_index][4 + k];
@@ -114,7 +120,7 @@ module column_model_tb;
     real edge_ns;
     real late;
     always @(posedge clk) begin
-        if (rst_n && control.calibrating && control.phase == control.detect_last + 7'd1)
+        if (rst_n && control.row.calibration_frame && control.row.phase == RESULT_PHASE)
             $fdisplay(output_file, "calibration %0d %0d %0d",
                       $signed(code), overflow, $signed(trim));
         if (valid) begin
@@ -135,7 +141,7 @@ module column_model_tb;
     // Stop a run that never completes
     initial begin
         results = 0;
-        #((MAX_CONVERSIONS + 3) * FRAME * PERIOD_NS);
+        #((MAX_CONVERSIONS + WAITING_FRAMES + 3) * FRAME * PERIOD_NS);
         $fatal(1, "model: run did not finish");
     end
 

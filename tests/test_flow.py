@@ -2,10 +2,11 @@
 
 import pytest
 
-from akasha.flow import (FlowError, annotation, cell_counts, count_antenna_nets,
-                         count_drc_items, count_route_drc, count_violated,
-                         failure_count, read, total_power_uw, unannotated_drivers,
-                         worst, worst_slack)
+from akasha.flow import (RESET_BEGIN, RESET_END, FlowError, annotation, cell_counts,
+                         clock_gates, count_antenna_nets, count_drc_items,
+                         count_route_drc, count_violated, failure_count, read,
+                         reset_slack, total_power_uw, unannotated_drivers, worst,
+                         worst_slack)
 from tests.helpers import run_tool
 
 ROUTE_DRC = """\
@@ -226,3 +227,69 @@ def test_missing_testbench_fails_without_figures(tmp_path, monkeypatch):
     assert status != 0
     assert figures == {}
     assert "missing testbench" in output
+
+
+def reset_path(side, check, slack):
+    return f"""\
+Startpoint: reset_stages[1]$_DFF_PN0_
+            (rising edge-triggered flip-flop clocked by clk)
+Endpoint: load$_DFF_PN0_ ({check} check against rising-edge clock clk)
+Path Group: asynchronous
+Path Type: {side}
+
+    Delay      Time   Description
+-------------------------------------------------------------
+          1001.3919   data required time
+            -3.6848   data arrival time
+-------------------------------------------------------------
+           {slack}   slack ({"MET" if not slack.startswith("-") else "VIOLATED"})
+
+"""
+
+
+RESET_REPORT = (reset_path("max", "recovery", "997.7071")
+                + f"{RESET_BEGIN}\n"
+                + reset_path("max", "recovery", "997.7071")
+                + reset_path("min", "removal", "-0.0415")
+                + f"{RESET_END}\n"
+                + "worst slack max 8.2135\nworst slack min 0.4415\n")
+
+
+def test_reset_recovery_and_removal():
+    print("reading the recovery and removal of the synchronised reset")
+    assert reset_slack(RESET_REPORT, "max") == pytest.approx(997.7071)
+    assert reset_slack(RESET_REPORT, "min") == pytest.approx(-0.0415)
+
+
+def test_reset_checks_missing():
+    empty = f"{RESET_BEGIN}\nNo paths found.\nNo paths found.\n{RESET_END}\n"
+    assert reset_slack(empty, "max") is None
+    with pytest.raises(FlowError):
+        reset_slack("worst slack max 8.2135\n", "max")
+
+
+def test_clock_gate_count():
+    print("counting the integrated clock gates of a netlist")
+    netlist = """\
+ sky130_fd_sc_hd__dlclkp_1 \\columns[0].count_gate.latch  (.CLK(clknet_1_0__leaf_clk),
+ sky130_fd_sc_hd__dlclkp_1 publish_gate.latch (.CLK(clknet_1_1__leaf_clk),
+ sky130_fd_sc_hd__dfrtp_1 \\phase[0]$_DFF_PN0_  (.CLK(clknet_1_1__leaf_clk),
+"""
+    assert clock_gates(netlist) == 2
+    assert clock_gates("") == 0
+
+
+def test_row_without_testbench_fails(tmp_path, monkeypatch):
+    print("asking for a row width that no gate-level testbench runs")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    status, figures, output, _ = run_tool("akasha.flow", "--columns", 3)
+    assert status != 0
+    assert figures == {}
+    assert "no gate-level testbench" in output
+
+
+def test_columns_must_be_positive():
+    status, figures, _, error = run_tool("akasha.flow", "--columns", 0)
+    assert status != 0
+    assert figures == {}
+    assert "at least one column" in error

@@ -65,6 +65,6 @@ def test_stimulus_levels(start, frame):
 
 
 def test_committed_stimulus_is_current():
-    # Frame 0 calibrates and writes the first set, after a 62 us reset
+    # Frame 0 calibrates and writes the first set, after three waiting frames
     path = Path(__file__).resolve().parent.parent / "benches" / "column_stimulus.spice"
-    assert path.read_text() == stimulus(start=62e-6)
+    assert path.read_text() == stimulus(start=303.5e-6)

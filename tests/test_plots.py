@@ -14,11 +14,6 @@ from akasha.rawfile import write_raw
 from tests.helpers import run_tool
 from tests.make_cases import two_tone_record
 
-try:
-    import matplotlib
-except ImportError:
-    matplotlib = None
-
 RUN_LINES = {"tt": "* run at tt, 1.8 V, 27 C",
              "ss_cold": "* run at ss, 1.71 V, 0 C, res high, cap high",
              "ff_hot": "* run at ff, 1.89 V, 70 C, res low, cap low"}
@@ -230,8 +225,6 @@ def png_facts(path):
     return width, height, len(data), data
 
 
-@pytest.mark.skipif(matplotlib is None, reason="matplotlib is not "
-                    "installed, so the pictures cannot be drawn")
 def test_pictures_are_written(tmp_path):
     # Build one run folder of each kind
     spectrum = write_run(tmp_path / "intermod" / "tt", "tt")

@@ -7,62 +7,116 @@ module column_ctrl_reset_tb;
     localparam int PERIOD       = 1000;
     localparam int FRAME        = 100;
     localparam int RESET_CYCLES = 5;
-    localparam int FRAMES_AFTER = 3;
-    localparam int OUTPUT_BITS  = 20;
+    localparam int COLUMNS      = 4;
 
-    logic       clk = 1'b0;
-    logic       rst_n;
-    logic       cmp;
+    // Bits of the gate drives, valid and load, then of each column
+    localparam int SHARED_BITS  = 9;
+    localparam int COLUMN_BITS  = 11;
+    localparam int COLUMN_WIDTH = SHARED_BITS + COLUMN_BITS;
+    localparam int ROW_WIDTH    = SHARED_BITS + COLUMNS * COLUMN_BITS;
+
+    logic clk = 1'b0;
+    logic rst_n;
+    logic cmp;
+
+    // Column, as column_ctrl
     logic       wr_a, wr_b, rd_a, rd_b, pre, ramp_rst, ramp_dn;
     logic [4:0] code;
     logic       valid, overflow, load;
     logic [4:0] trim;
 
-    column_ctrl dut (
+    column_ctrl column (
         .clk(clk), .rst_n(rst_n), .cmp(cmp),
         .wr_a(wr_a), .wr_b(wr_b), .rd_a(rd_a), .rd_b(rd_b), .pre(pre),
         .ramp_rst(ramp_rst), .ramp_dn(ramp_dn), .code(code), .valid(valid),
         .overflow(overflow), .load(load), .trim(trim)
     );
 
+    // Row of four, each column's cmp a period later than the one before
+    logic [COLUMNS-1:0]   row_cmp;
+    logic                 row_wr_a, row_wr_b, row_rd_a, row_rd_b, row_pre, row_ramp_rst, row_ramp_dn;
+    logic [5*COLUMNS-1:0] row_code;
+    logic                 row_valid, row_load;
+    logic [COLUMNS-1:0]   row_overflow;
+    logic [5*COLUMNS-1:0] row_trim;
+
+    row_ctrl #(.N(COLUMNS)) row (
+        .clk(clk), .rst_n(rst_n), .cmp(row_cmp),
+        .wr_a(row_wr_a), .wr_b(row_wr_b), .rd_a(row_rd_a), .rd_b(row_rd_b), .pre(row_pre),
+        .ramp_rst(row_ramp_rst), .ramp_dn(row_ramp_dn), .code(row_code), .valid(row_valid),
+        .overflow(row_overflow), .load(row_load), .trim(row_trim)
+    );
+
     always #(PERIOD / 2) clk = ~clk;
 
-    wire [OUTPUT_BITS-1:0] outputs = {wr_a, wr_b, rd_a, rd_b, pre, ramp_rst, ramp_dn,
-                                      code, valid, overflow, load, trim};
+    for (genvar k = 0; k < COLUMNS; k++) begin : delays
+        always @(cmp) row_cmp[k] <= #(k * PERIOD) cmp;
+    end
 
-    // Calibration trip, a trip and a late trip
-    int trip_phases[FRAMES_AFTER] = '{60, 50, 90};
+    wire [COLUMN_WIDTH-1:0] column_outputs = {wr_a, wr_b, rd_a, rd_b, pre, ramp_rst, ramp_dn,
+                                              valid, load, code, overflow, trim};
 
-    logic [OUTPUT_BITS-1:0] unknown = '0;
+    logic [ROW_WIDTH-1:0] row_outputs;
+    always_comb begin
+        row_outputs[ROW_WIDTH-1 -: SHARED_BITS] = {row_wr_a, row_wr_b, row_rd_a, row_rd_b, row_pre,
+                                                  row_ramp_rst, row_ramp_dn, row_valid, row_load};
+        for (int k = 0; k < COLUMNS; k++)
+            row_outputs[k*COLUMN_BITS +: COLUMN_BITS] = {row_code[5*k +: 5], row_overflow[k],
+                                                          row_trim[5*k +: 5]};
+    end
+
+    // Trips from the waiting frames to two conversions after calibration
+    int trip_phases[6] = '{60, 50, 90, 65, 50, 90};
+
+    logic [COLUMN_WIDTH-1:0] column_unknown = '0;
+    logic [ROW_WIDTH-1:0]    row_unknown = '0;
     bit checking;
     int unknown_count;
 
-    function automatic string bit_name(int index);
-        string names[7] = '{"wr_a", "wr_b", "rd_a", "rd_b", "pre", "ramp_rst", "ramp_dn"};
-        if (index >= 13)
-            return names[OUTPUT_BITS - 1 - index];
-        if (index >= 8)
-            return $sformatf("code[%0d]", index - 8);
-        if (index == 7)
-            return "valid";
-        if (index == 6)
-            return "overflow";
-        if (index == 5)
-            return "load";
-        return $sformatf("trim[%0d]", index);
+    // Name an output bit, index 0 being the least significant
+    function automatic string bit_name(int index, int width, int columns);
+        string names[SHARED_BITS] = '{"wr_a", "wr_b", "rd_a", "rd_b", "pre", "ramp_rst", "ramp_dn",
+                                      "valid", "load"};
+        int column;
+        int field;
+        if (index >= width - SHARED_BITS)
+            return names[width - 1 - index];
+        column = index / COLUMN_BITS;
+        field = index % COLUMN_BITS;
+        if (columns == 1) begin
+            if (field >= 6)
+                return $sformatf("code[%0d]", field - 6);
+            if (field == 5)
+                return "overflow";
+            return $sformatf("trim[%0d]", field);
+        end
+        if (field >= 6)
+            return $sformatf("code[%0d]", 5 * column + field - 6);
+        if (field == 5)
+            return $sformatf("overflow[%0d]", column);
+        return $sformatf("trim[%0d]", 5 * column + field);
     endfunction
 
     // Note each output bit the first time it is seen unknown
     task automatic check_outputs();
-        for (int index = 0; index < OUTPUT_BITS; index++) begin
-            if (outputs[index] !== 1'b0 && outputs[index] !== 1'b1 && !unknown[index]) begin
-                unknown[index] = 1'b1;
-                $display("output %s is %b at %0d ns", bit_name(index), outputs[index], $time);
+        for (int index = 0; index < COLUMN_WIDTH; index++) begin
+            if (column_outputs[index] !== 1'b0 && column_outputs[index] !== 1'b1
+                && !column_unknown[index]) begin
+                column_unknown[index] = 1'b1;
+                $display("column output %s is %b at %0d ns", bit_name(index, COLUMN_WIDTH, 1),
+                         column_outputs[index], $time);
+            end
+        end
+        for (int index = 0; index < ROW_WIDTH; index++) begin
+            if (row_outputs[index] !== 1'b0 && row_outputs[index] !== 1'b1 && !row_unknown[index]) begin
+                row_unknown[index] = 1'b1;
+                $display("row output %s is %b at %0d ns", bit_name(index, ROW_WIDTH, COLUMNS),
+                         row_outputs[index], $time);
             end
         end
     endtask
 
-    always @(outputs)
+    always @(column_outputs or row_outputs)
         if (checking)
             check_outputs();
 
@@ -93,19 +147,27 @@ module column_ctrl_reset_tb;
         #1 checking = 1'b1;
         repeat (RESET_CYCLES - 1) @(posedge clk);
 
-        // Release in mid-period with cmp known, then convert
+        // Release in mid-period with cmp known, then run through the
+        // synchroniser's two edges, three waiting frames, calibration and
+        // two conversions
         #500;
         cmp = 1'b0;
         rst_n = 1'b1;
-        $display("reset released at %0d ns, checking %0d frames", $time, FRAMES_AFTER);
+        $display("reset released at %0d ns, checking %0d frames of a column and a row of %0d",
+                 $time, $size(trip_phases) + 1, COLUMNS);
+        repeat (2) @(posedge clk);
         foreach (trip_phases[index])
             comparator_frame(trip_phases[index]);
+        repeat (FRAME) @(posedge clk);
         #(PERIOD / 2) check_outputs();
 
         unknown_count = 0;
-        for (int index = 0; index < OUTPUT_BITS; index++)
-            unknown_count += unknown[index];
-        $display("checked %0d output bits up to %0d ns", OUTPUT_BITS, $time);
+        for (int index = 0; index < COLUMN_WIDTH; index++)
+            unknown_count += column_unknown[index];
+        for (int index = 0; index < ROW_WIDTH; index++)
+            unknown_count += row_unknown[index];
+        $display("checked %0d output bits of the column and %0d of the row up to %0d ns",
+                 COLUMN_WIDTH, ROW_WIDTH, $time);
         $display("unknown_outputs = %0d", unknown_count);
         $finish;
     end

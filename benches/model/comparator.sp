@@ -5,7 +5,7 @@
 * supply and reference
 Vdd vdd 0 {vdd}
 Iref vdd iref 100n
-Xbias iref vbp vbc vcm_a vcm_w icmp iramp vdd 0 bias
+Xbias iref vbp vbc vcm_a vcm_w vbn iramp vref vdd 0 bias
 
 * core at zero operands for the comparator's common mode
 Von on 0 {vdd}
@@ -13,11 +13,13 @@ Voff off 0 0
 Xcore vcm_a vcm_a vcm_a vcm_a vcm_w vcm_w vcm_w vcm_w vcm_a vcm_w outp outn vbp vbc
 + on off on off on off on off off on vdd 0 core
 
-* test input: outp plus the swept difference, in series and through 10k,
-* as the offset bench moves the ramp's reset level
-Vdiff inp_source outp 0
+* test input on the ramp pair: vref plus the summing load's difference plus
+* the swept offset, in series and through 10k, as the offset bench moves the
+* ramp's reset level
+Vdiff swept vref 0
+Esum inp_source swept outp outn 1
 Rinp inp_source inp 10k
-Xcmp inp outp cmp icmp vdd 0 comparator
+Xcmp inp vref outp outn cmp vbn iref vdd 0 comparator
 
 * estimated wire loads of the column
 Cwramp inp 0 10f

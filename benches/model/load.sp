@@ -5,7 +5,7 @@
 * supply and reference
 Vdd vdd 0 {vdd}
 Iref vdd iref 100n
-Xbias iref vbp_bias vbc vcm_a vcm_w vdd vdd vdd 0 bias
+Xbias iref vbp_bias vbc vcm_a vcm_w vbn vdd vref vdd 0 bias
 
 * tails off, so that each load carries only the test current
 Vtails vbp vdd 0

@@ -5,7 +5,7 @@
 * supply and reference
 Vdd vdd 0 {vdd}
 Iref vdd iref 100n
-Xbias iref vbp vbc vcm_a vcm_w vdd vdd vdd 0 bias
+Xbias iref vbp vbc vcm_a vcm_w vbn vdd vref vdd 0 bias
 
 * operands of both signs and zero, written through 10k
 Va0 a0_src vcm_a 0.05

@@ -5,7 +5,7 @@
 * supply and reference
 Vdd vdd 0 {vdd}
 Iref vdd iref 100n
-Xbias iref vbp vbc vcm_a vcm_w icmp iramp vdd 0 bias
+Xbias iref vbp vbc vcm_a vcm_w vbn iramp vref vdd 0 bias
 
 * core with both sets followed and every operand moved by one common
 * activation offset at full weights, so that outp sits above, on or below
@@ -35,8 +35,8 @@ Xdrv off off off off off ramp_rst ramp_dn write_a write_a_b write_b write_b_b
 + read_a read_a_b read_b read_b_b precharge precharge_b reset reset_b down vdd 0 drivers
 
 * ramp and comparator, with the column's estimated wire load on the ramp
-Xramp ramp outn iramp reset reset_b down vdd 0 ramp
-Xcmp ramp outp cmp icmp vdd 0 comparator
+Xramp ramp vref iramp reset reset_b down vdd 0 ramp
+Xcmp ramp vref outp outn cmp vbn iref vdd 0 comparator
 Cwramp ramp 0 10f
 
 * estimated wire loads of the column
@@ -46,20 +46,20 @@ Cwramp ramp 0 10f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ramp) v(outp) v(outn) v(cmp)
+save v(ramp) v(vref) v(outp) v(outn) v(cmp)
 echo "ramp: outp on outn"
 tran 20n 105u 0 50n
 linearize
-wrdata ramp_zero.txt v(ramp) v(outp) v(outn) v(cmp)
+wrdata ramp_zero.txt v(ramp) v(vref) v(outp) v(outn) v(cmp)
 echo "ramp: outp above outn"
 alter vall dc = 0.045
 tran 20n 105u 0 50n
 linearize
-wrdata ramp_positive.txt v(ramp) v(outp) v(outn) v(cmp)
+wrdata ramp_positive.txt v(ramp) v(vref) v(outp) v(outn) v(cmp)
 echo "ramp: outp below outn"
 alter vall dc = -0.045
 tran 20n 105u 0 50n
 linearize
-wrdata ramp_negative.txt v(ramp) v(outp) v(outn) v(cmp)
+wrdata ramp_negative.txt v(ramp) v(vref) v(outp) v(outn) v(cmp)
 .endc
 .end

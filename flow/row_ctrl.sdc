@@ -21,16 +21,17 @@ set_timing_derate -early -net_delay 0.95
 set_timing_derate -late -net_delay 1.05
 
 # Port budgets from the mean clock arrival
-# rst_n is asserted at any time but released on the clock, so its recovery
-# and removal are timed against clk like any other input.
 set outside [at_mean_arrival clk]
-set_input_delay {*}$outside -max 200 [get_ports rst_n]
-set_input_delay {*}$outside -min 0 [get_ports rst_n]
-set_input_delay {*}$outside 0 [get_ports cmp]
+set_input_delay {*}$outside 0 [get_ports {rst_n cmp*}]
 set_output_delay {*}$outside -max 200 [all_outputs]
 set_output_delay {*}$outside -min 0 [all_outputs]
 
-# The comparator switches at any time and cmp only feeds the first stage of
-# its synchroniser. Bound the wire to that stage and leave out its hold check.
-set_max_delay 10 -ignore_clock_latency -from [get_ports cmp]
-set_false_path -hold -from [get_ports cmp]
+# rst_n is asserted and released at any time and only reaches the reset
+# synchroniser, whose second stage releases every other register. The flow
+# times recovery and removal from that stage, not from the port.
+set_false_path -from [get_ports rst_n]
+
+# The comparators switch at any time and each cmp only feeds the first stage
+# of its synchroniser. Bound the wire to that stage and leave out its hold check.
+set_max_delay 10 -ignore_clock_latency -from [get_ports cmp*]
+set_false_path -hold -from [get_ports cmp*]

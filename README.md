@@ -6,9 +6,13 @@ multiplies each pair in a subthreshold PMOS Gilbert cell, and sums the four
 differential currents into two diode-connected NMOS loads. A single-slope
 converter turns the load voltage into a signed 5-bit code. A 1 MHz clock gives
 one result every 100 cycles, which is 10,000 results per second, from about
-1 uW of analog power. The technique is the analog arithmetic unit of the
+1.2 uW of analog power. The technique is the analog arithmetic unit of the
 focal-plane processor described in "A Multi-Processing 10 000 frames/s CMOS
 Image Sensor for Machine Vision" (Dubois, Ginhac, Paindavoine), Section IV-C.
+
+The same cells also build a row of four columns that share one ramp, one bias
+and one conversion control (`row4` with `row_ctrl`), as a bank of the
+accelerator uses them. The column is a row of one.
 
 ## Block diagram
 
@@ -16,22 +20,30 @@ Image Sensor for Machine Vision" (Dubois, Ginhac, Paindavoine), Section IV-C.
 a_in[3:0] --> amem x4 --> a[3:0] --+
 w_in[3:0] --> amem x4 --> w[3:0] --+--> gilbert x4 --> outp, outn --> load
                                    |                     |      |
-iref --> bias --> vbp, vbc, vcm_a, vcm_w                 |      +--> ramp reset level
-              --> icmp, iramp                            v      |
-                                      comparator (ramp vs outp) <-- ramp (MIM, iramp)
-                                           | cmp
-clk, rst_n --> column_ctrl (SystemVerilog) +--> drivers --> write, read, precharge, reset, down
-                                           +--> code[4:0], valid, overflow, load
+iref --> bias --> vbp, vbc, vcm_a, vcm_w, vbn, iramp     |      |
+              --> vref (replica load) --------+          v      v
+                                              +--> comparator: ramp - vref against outp - outn
+                                              +--> ramp (MIM, iramp), reset to vref
+                                                         | cmp
+clk, rst_n --> row_ctrl, N = 1 (SystemVerilog) ----------+--> drivers --> write, read, precharge, reset, down
+                                                         +--> code[4:0], valid, overflow, load, trim[4:0]
 ```
 
 Every analog block is a hand-written SPICE subcircuit in `cells/`. `core`
 holds the eight memory cells (amem for the activations, amem_weight with three
 times the storage for the weights), the four multipliers and the loads, and `column`
-holds bias, core, ramp, comparator and the kit-cell drivers. The conversion
-control is `rtl/column_ctrl.sv`, which runs inside ngspice through d_cosim and
-Verilator, and reaches the analog blocks only through kit standard cells.
+holds bias, core, ramp, comparator and the kit-cell drivers. The comparator
+is a differential-difference comparator: two matched lvt PMOS pairs with their
+own tails share one mirror load, the ramp against vref on one pair and outn
+against outp on the other, so it trips where V(ramp) - V(vref) =
+V(outp) - V(outn). A diode clamps its first stage so that no pair device leaves
+saturation after a trip. vref is a replica of the summing load in the bias,
+fed by a replica of one multiplier tail. The conversion control is
+`rtl/row_ctrl.sv`, with `rtl/column_ctrl.sv` as its one-column wrapper, which
+runs inside ngspice through d_cosim and Verilator and reaches the analog
+blocks only through kit standard cells.
 
-## Results
+## Results of the column
 
 All figures come from one run of `signoff run signoff/akasha_column.toml`
 (2026-12-22, this tree, SIGNOFF PASS) at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.71 V,
@@ -43,35 +55,36 @@ because they are not drawn. Mismatch rows use fixed seeds.
 | Row | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
 | Span between full-scale conversions (function_typical) | 22 to 28 codes at tt | 24 | | | extracted core |
-| Span between full-scale conversions (function_corners) | 18 to 30 codes | 24 | 24 | 23 | extracted core |
-| Span with mismatch, 5 samples (function_mismatch) | 18 to 30 codes | | 24 to 25 | | extracted core |
-| Worst kernel error (kernels_typical) | 1.5 LSB at tt | 0.41 | | | extracted core |
-| Worst kernel error (kernels_corners) | 2.5 LSB | 0.41 | 0.41 | 0.33 | extracted core |
-| Worst kernel error with mismatch, 5 samples (kernels_mismatch) | 2.5 LSB | | 0.41 to 1.41 | | extracted core |
-| Output offset sigma, 30 samples (offset_sigma) | 3 LSB | 1.22 | | | extracted core |
-| Output offset sigma, stretch | 1.5 LSB | 1.22 | | | extracted core |
+| Span between full-scale conversions (function_corners) | 18 to 30 codes | 24 | 25 | 23 | extracted core |
+| Span with mismatch, 5 samples (function_mismatch) | 18 to 30 codes | | 25 to 26 | | extracted core |
+| Worst kernel error (kernels_typical) | 1.5 LSB at tt | 0.80 | | | extracted core |
+| Worst kernel error (kernels_corners) | 2.5 LSB | 0.80 | 0.53 | 0.33 | extracted core |
+| Worst kernel error with mismatch, 5 samples (kernels_mismatch) | 2.5 LSB | | 0.41 to 1.05 | | extracted core |
+| Output offset sigma, 30 samples (offset_sigma) | 3 LSB | 1.76 | | | extracted core |
+| Output offset sigma, stretch (missed) | 1.5 LSB | 1.76 | | | extracted core |
 | Largest two-tone spur (intermod) | -25 dBc | -39.9 | -38.9 | -41.2 | schematic, extracted summing-line loads |
 | Droop over 100 us at 70 C (droop) | 2 mV | 0.010 | 0.004 | 0.042 | schematic, extracted read-node loads |
-| Analog power at 10,000 results/s (analog_power) | 4 uW | 1.00 | | | extracted core |
+| Analog power at 10,000 results/s (analog_power) | 4 uW | 1.25 | | | extracted core |
 | Overflow 10% past negative full scale (overrange_negative, own row) | 0 | 0 | 0 | 0 | extracted core |
-| Ramp fall per down period (ramp_fall, own row) | 0.9 to 1.1 LSB | 0.992 | 1.000 | 0.989 | schematic |
-| Sigma of the ramp fall, 30 samples (ramp_fall_mismatch, own row) | 0.03 LSB | 0.020 | | | schematic |
-| LSB spread, 30 samples (ramp_lsb_mismatch, own row) | 0.03 | 0.020 | | | schematic |
-| Logic power of the routed control (logic_power) | 4 uW | 2.54 | | | routed netlist, gate-level activity |
-| Analog plus logic power (power goal) | 4 uW | 3.54 | | | extracted core and routed netlist |
-| Model against transistors on the kernels (model_agreement) | 1 LSB | 0 | 0 | 0 | model and extracted core |
-| Integral nonlinearity, stretch (model_inl) | 0.75 LSB | 0.25 | 0.34 | 0.18 | model |
-| Span of the fitted model (model_span, own row) | 18 to 30 codes | 24 | 24 | 23 | model |
+| Ramp fall per down period (ramp_fall, own row) | 0.9 to 1.1 LSB | 0.992 | 0.999 | 0.993 | schematic |
+| Sigma of the ramp fall, 30 samples (ramp_fall_mismatch, own row) | 0.03 LSB | 0.024 | | | schematic |
+| LSB spread, 30 samples (ramp_lsb_mismatch, own row) | 0.03 | 0.017 | | | schematic |
+| Logic power of the routed control, N = 1 (logic_power) | 4 uW | 1.97 | | | routed netlist, gate-level activity |
+| Analog plus logic power (power goal) | 4 uW | 3.22 | | | extracted core and routed netlist |
+| Model against transistors on the kernels (model_agreement) | 1 LSB | 0.64 | 1.0 | 0 | model and extracted core |
+| Integral nonlinearity, stretch (model_inl) | 0.75 LSB | 0.19 | 0.21 | 0.29 | model |
+| Span of the fitted model (model_span, own row) | 18 to 30 codes | 23 | 25 | 23 | model |
 | Failures of the logic testbench (logic_bench) | 0 | 0 | | | RTL and model |
 | Unknown outputs after reset in Icarus (logic_reset) | 0 | 0 | | | RTL |
 | Routing and DRC violations (flow_violations) | 0 | 0 | | | routed netlist |
-| Worst setup slack, slow and fast with 5% derate (setup_slack) | 0 ns | 8.64 | | | routed netlist |
-| Worst hold slack, slow and fast with 5% derate (hold_slack) | 0 ns | 0.180 | | | routed netlist |
+| Worst setup slack, slow and fast with 5% derate (setup_slack) | 0 ns | 8.74 | | | routed netlist |
+| Worst hold slack, slow and fast with 5% derate (hold_slack) | 0 ns | 0.060 | | | routed netlist |
 
-`signoff run signoff/core.toml` checks the drawn core on its own: zero DRC
-errors in KLayout's deck and Magic's full rules, an LVS match, and its full
-scale (core_full_scale, 12 to 21 mV) of 16.8, 16.9 and 16.7 mV at tt, ss_cold
-and ff_hot on the extracted netlist.
+The hold slack is that of the removal check on the synchronised reset at the
+fast corner. `signoff run signoff/core.toml` checks the drawn core on its own:
+zero DRC errors in KLayout's deck and Magic's full rules, an LVS match, and
+its full scale (core_full_scale, 12 to 21 mV) of 16.8, 16.9 and 16.7 mV at tt,
+ss_cold and ff_hot on the extracted netlist.
 
 Codes of the conversions in the same run, after the calibration frame:
 
@@ -79,23 +92,26 @@ Codes of the conversions in the same run, after the calibration frame:
 |---|---|---|---|---|
 | calibration (trim) | 0 | -2 | -1 | -2 |
 | zero | 0 | 0 | 0 | 0 |
-| full scale | 4 | 12 | 12 | 11 |
+| full scale | 4 | 12 | 13 | 11 |
 | negative full scale | -4 | -12 | -12 | -12 |
 | Sobel partial | -1.7 | -5 | -5 | -5 |
-| Laplacian partial | 1.4 | 4 | 4 | 4 |
+| Laplacian partial | 1.4 | 5 | 5 | 4 |
 | steered to 30 degrees | 1.862 | 6 | 6 | 5 |
 | overrange | -4.4 | -13 | -14 | -13 |
 
-In the 5 mismatch samples at ss_cold the calibration codes are 0, -1, -3, -1
-and -2, and the zero conversion reads 0 in every one of them.
+In the 5 mismatch samples at ss_cold the calibration codes are -2, 2, -2, -4
+and 3, and the zero conversion reads 0 in every one of them.
 
 Kernel errors are taken after the specification's two-point correction, from
 the zero and positive full-scale conversions of the same run. The model is
 fitted at each corner from block decks of the same netlists, and the flow
-times its routed netlist at its own slow and fast Liberty corners. What is
-not met yet is listed in `signoff/pending`, which CI prints. Runs at the
-crossings of the ranges and the power-up run are made with `make crossings`
-and `make powerup`, outside CI, and recorded in `doc/crossing_runs.rst`.
+times its routed netlist at its own slow and fast Liberty corners. The
+differential-difference comparator's second pair raised the offset sigma from
+1.22 to 1.76 LSB, so the offset's stretch row, met before, is now missed (see
+doc/design_notes.rst). What is not met yet is listed in `signoff/pending`,
+which CI prints. Runs at the crossings of the ranges and the power-up run are
+made with `make crossings` and `make powerup`, outside CI, and recorded in
+`doc/crossing_runs.rst`.
 
 ![Core layout](doc/core_layout.png)
 
@@ -104,25 +120,101 @@ the GDS that `make layout` writes. The memories sit in mirrored pairs above
 their multipliers, and the common-centroid load pair sits below, on the
 core's axis of symmetry.
 
+## Row of four columns
+
+`row4` holds one bias, four drawn cores, four comparators, one ramp
+(`ramp_row`) and one driver set (`drivers_row`). `row_ctrl` with N = 4 runs
+one phase sequencer and one set of gate drives, and gives each column its
+own cmp synchroniser, count, code, overflow and trim. Every column is
+calibrated on its own and converts against the one ramp, whose depth is
+common and whose reset waits for the window of the largest trim.
+
+```
+a_in*_0, w_in*_0 --> core 0 --> outp_0, outn_0 --> comparator 0 --> cmp_0 --+
+a_in*_1, w_in*_1 --> core 1 --> outp_1, outn_1 --> comparator 1 --> cmp_1 --+
+a_in*_2, w_in*_2 --> core 2 --> outp_2, outn_2 --> comparator 2 --> cmp_2 --+
+a_in*_3, w_in*_3 --> core 3 --> outp_3, outn_3 --> comparator 3 --> cmp_3 --+
+                                                     ^    ^                  |
+iref --> bias --> vref, vcm_a, vcm_w, bias lines ----+    +--- ramp_row      |
+clk, rst_n --> row_ctrl, N = 4 --> drivers_row --> every core and the ramp   |
+                              <---------------------------------------------+
+                              --> code_k[4:0], overflow_k, trim_k[4:0], valid, load
+```
+
+The ramp carries four comparator gates, so `ramp_row` has twice the column's
+ramp current (two source units, four sink units) and a 3.6 pF capacitor, which
+gives the column's LSB. The memory lines carry four cores' gates, so
+`drivers_row` drives them with buf_4 and inv_4 cells.
+
+All figures come from one run of `signoff run signoff/row.toml` (2026-12-22,
+this tree, SIGNOFF OPEN on one listed item) on the row bench, `benches/row.sp`,
+with the four cores extracted and the rest schematic. After the three waiting
+frames and the calibration frame, five frames rotate zero, both full scales
+and the kernels through the columns. Column 0 holds zero in frames 1 and 2
+while the other three sit at positive and then at negative full scale.
+
+| Frame | Column 0 | Column 1 | Column 2 | Column 3 |
+|---|---|---|---|---|
+| 1 | zero | full | full | full |
+| 2 | zero | negfull | negfull | negfull |
+| 3 | full | zero | steered | zero |
+| 4 | negfull | laplacian | zero | sobel |
+| 5 | sobel | steered | laplacian | steered |
+
+| Row | Limit | tt | ss_cold | ff_hot | ss_cold, 3 samples |
+|---|---|---|---|---|---|
+| Span of every column (row_span_low, row_span_high) | 18 to 30 codes | 24 to 25 | 26 | 24 | 24 to 27 |
+| Worst kernel error of any column (row_kernels_typical, row_kernels_corners) | 1.5 LSB at tt, 2.5 LSB | 0.80 | 0.55 | 0.41 | 1.48 |
+| Largest calibrated zero code (row_zero) | 1 code | 0 | 0 | 0 | 1 |
+| Conversions with overflow (row_overflow) | 0 | 0 | 0 | 0 | 0 |
+| Crosstalk (row_crosstalk) | 0.25 LSB | 0.019 | 0.0005 | 0.0019 | 0.005 |
+| Analog power a column (row_analog_power) | 2 uW | 0.88 | | | |
+| Logic power a column, routed N = 4 (row_logic_power) | 2 uW | 0.85 | | | |
+| Power a column (goal) | 2 uW | 1.72 | | | |
+| Routing and DRC violations, N = 4 (row_flow_violations) | 0 | 0 | | | |
+| Worst setup and hold slack, N = 4 (row_setup_slack, row_hold_slack) | 0 ns | 7.78, 0.063 | | | |
+
+| Column | 0 | 1 | 2 | 3 |
+|---|---|---|---|---|
+| span at tt, ss_cold, ff_hot (codes) | 25, 26, 24 | 24, 26, 24 | 24, 26, 24 | 24, 26, 24 |
+| kernel error at tt, ss_cold, ff_hot (LSB) | 0.53, 0.48, 0.10 | 0.80, 0.55, 0.41 | 0.80, 0.55, 0.41 | 0.41, 0.48, 0.41 |
+| trim at tt, ss_cold, ff_hot | -3, -2, -3 | -3, -2, -3 | -3, -2, -3 | -3, -2, -3 |
+| zero code at every corner | 0 | 0 | 0 | 0 |
+| overflows | 0 | 0 | 0 | 0 |
+
+Crosstalk is the move of column 0's comparator rise between frames 1 and 2,
+in clock periods, read from the comparator's output waveform. With mismatch,
+the trims of the three samples are -2, -1, -1, 0; -2, 0, -1, -1; and -1, -2,
+0, -3, and one zero conversion reads -1. The analog power a column is the row
+bench's supply power over five frames divided by four (0.74 uW at ss_cold and
+1.12 uW at ff_hot), and the logic power a column is the routed row control's
+3.38 uW at tt divided by four.
+
+The planted fault that leaves one column's first-stage clamp out moves the
+crosstalk figure to 0.0066 LSB, not past its limit, and stands in
+`signoff/pending` (see doc/design_notes.rst).
+
 ## Getting started
 
 You need the SKY130 PDK under `PDK_ROOT` (sky130A), ngspice 45 with d_cosim,
 Verilator, Icarus Verilog 12 or later, Yosys and the OpenROAD flow scripts
 under `FLOW_HOME`, Magic, Netgen, KLayout (and its Python module for the
-layout picture), GNU make, Python 3 with numpy and pytest, and the sign-off
+layout picture), GNU make, Python 3 with numpy, pytest and matplotlib, and the sign-off
 tool `signoff`, which judges every row of the specification. Only a run whose
 last line reads SIGNOFF PASS is signed off. A run that ends with SIGNOFF OPEN
 has failed only on items listed in `signoff/pending`.
 
-Run the whole column at typical and print its codes:
+Run the whole column at typical and print its codes, and the row of four:
 
 ```
 make column
+make row
 ```
 
 Run every test, pytest and then `signoff run` on each configuration in
-`signoff/` (`akasha_column.toml` for the whole column, `core.toml` for the
-drawn core):
+`signoff/` (`akasha_column.toml` for the whole column, `row.toml` for the row
+of four, `core.toml` for the drawn core), all three at once, each into its
+own log in `build/logs`, which is printed when all have finished:
 
 ```
 make test
@@ -136,11 +228,11 @@ Other targets, none of them run by CI:
 | Target | What it runs |
 |---|---|
 | `make model` | the model bench at tt: block fits, model run, transistor column, agreement |
-| `make logic` | the testbenches of the conversion control in Icarus |
-| `make flow` | the stock OpenROAD flow of the conversion control, with its slack, violations and power |
+| `make logic` | the testbenches of the conversion control in Icarus, N = 1 and N = 4 |
+| `make flow` | the stock OpenROAD flow of the conversion control at N = 1, with its slack, violations and power (`python3 -m akasha.flow --columns 4` for the row) |
 | `make image` | the 16 by 16 edge image through the model fitted at tt |
 | `make noise` | the noise estimate of the core and the comparator from `.noise` |
-| `make plots` | the datasheet's plots in doc/ from their own runs (needs matplotlib) |
+| `make plots` | the datasheet's plots in doc/ from their own runs |
 | `make crossings`, `make powerup` | the crossing and power-up runs of doc/crossing_runs.rst |
 | `make layout`, `make layout-png` | the core's layout and its picture |
 
@@ -148,56 +240,78 @@ Other targets, none of them run by CI:
 
 One frame is 100 clock periods. The active memory set is read and converted
 while the idle set is written, and the sets swap at the start of every frame.
+The timing is the same for a column and for every column of a row.
 
 | Phase | Action |
 |---|---|
 | 0 | pre closed, read gates open, the sets swap roles |
 | 1 | pre open, read gates still open |
 | 2 to 98 | read gates of the active set closed |
-| 0 to 9, and after the count window to 99 | ramp held at outn |
-| 10 to 35 | ramp sinks a copy of twice its current and falls 26 LSB |
-| 49 to 80, plus trim | count window, 32 periods |
-| 83, plus trim | code, overflow and valid updated, valid high for one period |
+| 0 to 9, and 93 to 99 | ramp held at vref |
+| 10 to 35 | ramp sinks a copy of its current and falls 26 LSB |
+| 49 to 80, plus each column's trim | count window, 32 periods |
+| 95 | code and overflow of every column updated, valid high for one period |
 | 61 to 95 | write gates of the idle set closed, load high |
 | 99 | read gates open before the next precharge |
 
 A code is the number of periods from the window's start to the first
 synchronised low-to-high transition of the comparator, minus 16. With no such
 transition the code is -16 if the comparator is still high at the end of the
-window and +15 if it is low, both with overflow set.
+window and +15 if it is low, both with overflow set. Each column holds its
+result from its own detection until phase 95, which follows the latest
+window (trim +12) and its synchroniser, so every column publishes at once.
+The ramp keeps rising until that latest window has closed, and is reset in
+phase 93.
 
 The ramp falls 10 LSB further than half a full scale, so that a column whose
 zero sits as low as trim -9 still converts -16, and the comparator, which
-falls about 3 us after the ramp passes below the summing load, has fallen
-before the window opens.
+falls 1.5 to 1.7 us after the ramp passes below its trip point (the model
+bench's fits), has fallen before the window opens.
 
-### Calibration frame
+### Reset and calibration
 
-The first frame after every reset is a calibration frame. Its read gates stay
-open and pre stays closed, so every read node sits at its common mode and each
-multiplier sees exactly zero. The frame converts as usual, shows its code and
-overflow with valid low, and stores the code, saturated to -12 and +12, as
-trim. Every later frame opens its count window and publishes its result trim
-periods later, so its code moves by exactly -trim and the zero conversion
-reads 0 within one code. The idle set is written as usual in the calibration
-frame. Recalibrate by asserting rst_n. After power-up, hold rst_n low for at
-least 250 us after vdd and iref are valid, because the ramp's mirrors settle
-slowly (at ss_cold a calibration lands within one code of its settled value
-after 171 us, see `doc/crossing_runs.rst`).
+rst_n may be asserted and released at any time. It clears every register at
+once, and its release passes through two registers on clk, so the first
+phase never splits. Phase 0 of the first frame starts at the second rising
+clock edge after the release. The control then runs three ordinary frames
+with valid low, which give the ramp's nA mirrors time to settle, so a
+power-on reset that releases as soon as vdd is valid needs no hold time
+(`make powerup`, recorded in `doc/crossing_runs.rst`).
 
-## Ports of column_ctrl
+The fourth frame after a release is the calibration frame. Its read gates
+stay open and pre stays closed, so every read node sits at its common mode
+and each multiplier sees exactly zero. The frame converts as usual, shows
+each column's code and overflow with valid low, and stores each code,
+saturated to -12 and +12, as that column's trim. Every later frame opens each
+column's count window trim periods later, so its code moves by exactly -trim
+and the zero conversion reads 0 within one code. The idle set is written as
+usual in the waiting and calibration frames, and the first valid result is
+the conversion of the set written in the calibration frame. Recalibrate by
+asserting rst_n.
+
+## Ports of row_ctrl and column_ctrl
+
+`column_ctrl` is `row_ctrl` with N = 1, with the same ports for one column
+(cmp, code[4:0], overflow and trim[4:0]).
 
 | Port | Direction | Description |
 |---|---|---|
 | clk | input | 1 MHz conversion clock |
-| rst_n | input | asynchronous reset, active low, starts a calibration frame |
-| cmp | input | comparator output, synchronised inside |
+| rst_n | input | reset, active low, asserted at any time, released through two registers |
+| cmp[N-1:0] | input | comparator outputs, each synchronised inside |
 | wr_a, wr_b, rd_a, rd_b, pre, ramp_rst, ramp_dn | output | gate controls, to the kit-cell drivers |
-| code[4:0] | output | result, two's complement, held until the next one |
-| valid | output | high for one period when code is updated, low in the calibration frame |
-| overflow | output | no transition in the window (code -16 or +15) |
+| code[5N-1:0] | output | column k's result in bits 5k+4 to 5k, two's complement, held until the next one |
+| valid | output | high for one period in phase 95 when every code is updated, low before the first converted frame |
+| overflow[N-1:0] | output | no transition in the column's window (code -16 or +15) |
 | load | output | the idle set is open for writing |
-| trim[4:0] | output | count-window shift from the last calibration frame, two's complement |
+| trim[5N-1:0] | output | each column's count-window shift from the last calibration frame, two's complement |
+
+The per-column registers (count, trip flag, code, overflow, trim) are clocked
+through the kit's integrated clock gate (sky130_fd_sc_hd__dlclkp_1) only in
+their own phases, and the sequencer and synchronisers run on the free clock.
+The routed control at N = 1 has 42 registers and takes 1.97 uW at tt, and at
+N = 4 it has 102 registers (68 of them gated) and takes 3.38 uW (`make flow`
+and `python3 -m akasha.flow --columns 4`).
 
 ## Ports of column
 
@@ -211,16 +325,28 @@ after 171 us, see `doc/crossing_runs.rst`).
 | wr_a, wr_b, rd_a, rd_b, pre, ramp_rst, ramp_dn | input | controls from column_ctrl, through the kit-cell drivers |
 | cmp | output | comparator output to column_ctrl |
 
+## Ports of row4
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.71 to 1.89 V |
+| iref | input | 100 nA reference current into the pin |
+| a_in0_k to a_in3_k | analog input | activations of column k (k = 0 to 3), vcm_a plus or minus 50 mV |
+| w_in0_k to w_in3_k | analog input | weights of column k, vcm_w plus or minus 50 mV |
+| vcm_a, vcm_w | analog output | common modes for the writer, drawing no current |
+| wr_a, wr_b, rd_a, rd_b, pre, ramp_rst, ramp_dn | input | controls from row_ctrl, through the row's drivers |
+| cmp_0 to cmp_3 | output | comparator outputs to row_ctrl |
+
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| cells | one SPICE subcircuit a block |
-| rtl | conversion control, its d_cosim wrapper and bridges |
+| cells | one SPICE subcircuit a block, and the column and row of four that hold them |
+| rtl | conversion control (row_ctrl and its one-column wrapper column_ctrl), the d_cosim wrappers and bridges |
 | model | real-number SystemVerilog model of the column's analog blocks, and its run |
-| benches | ngspice decks of the specification's rows, the generated operand stimulus, the model's block decks (benches/model) and the Icarus testbenches of the conversion control (benches/logic) |
+| benches | ngspice decks of the specification's rows and of the row, the generated operand stimuli, the model's block decks (benches/model) and the Icarus testbenches of the conversion control (benches/logic) |
 | flow | configuration, constraints and post-tree script of the routed flow |
-| akasha | measurement code: raw-file reader, code decoder, two-tone spectrum, operand table, model fits and bench, image run, logic and flow benches, plots |
+| akasha | measurement code: raw-file reader, column and row code decoders, two-tone spectrum, operand tables, model fits and bench, image run, logic and flow benches, plots |
 | layout | Magic scripts that draw the core from the PDK's device generators, and the picture script |
 | tests | pytest cases, in tests/cases the inputs of the raw-file cases, which each test session writes into build/test_cases, and in tests/faults the planted faults |
 | signoff | sign-off configurations, the locked limits and the pending list, and in signoff/crossings the configurations of runs outside CI |
@@ -233,7 +359,9 @@ and the check named below must fail on that copy.
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| One of the ramp's two sink units deleted | tests/faults/ramp_sink_unit_dropped.patch | ramp_fall in signoff/akasha_column.toml (fall of 0.49 to 0.50 LSB a period) |
+| One of the ramp's two sink units deleted | tests/faults/ramp_sink_unit_dropped.patch | ramp_fall in signoff/akasha_column.toml (fall of about 0.5 LSB a period) |
 | An activation gate of one multiplier drawn onto a_ref | tests/faults/gilbert_gate_on_a_ref.patch | LVS in signoff/core.toml |
-| One of the ramp's two reference diode units deleted | tests/faults/ramp_reference_unit_dropped.patch | model_span in signoff/akasha_column.toml (the fitted model's span halves to 12 codes at tt, while ramp_fall still reads about 1 LSB) |
-| The first stage of the cmp synchroniser removed | tests/faults/synchroniser_stage_dropped.patch | logic_bench in signoff/akasha_column.toml (every case fails, each calibration code reads one low) |
+| One of the ramp's two reference diode units deleted | tests/faults/ramp_reference_unit_dropped.patch | model_span in signoff/akasha_column.toml, from the model bench without its transistor column (the fitted model's span halves, while ramp_fall still reads about 1 LSB) |
+| The first stage of the cmp synchroniser removed | tests/faults/synchroniser_stage_dropped.patch | logic_bench in signoff/akasha_column.toml (20 cases fail) |
+| A count clock gate's enable missing the last detect phase | tests/faults/count_gate_phase_dropped.patch | logic_bench in signoff/akasha_column.toml (16 cases fail) |
+| Column 1's first-stage clamp left out in the row | tests/faults/row_clamp_dropped.patch | not caught: row_crosstalk_typical in signoff/row.toml reads 0.0066 LSB against 0.25, listed in signoff/pending |
