@@ -37,13 +37,15 @@ module row_ctrl #(
     localparam phase_t RAMP_FIRST    = 7'd10;
     // The ramp falls 26 periods, 10 more than half a full scale. That covers
     // a trim of -9 (3 sigma of offset and sink ratio together) plus 2 LSB of
-    // undershoot, because the comparator falls about 3 us after the ramp
-    // passes below outp and a shorter low pulse is lost in the synchroniser.
+    // undershoot, because the comparator falls 1.5 to 1.7 us after the ramp
+    // passes below its trip point and a shorter low pulse is lost in the
+    // synchroniser.
     localparam phase_t RAMP_LAST     = 7'd35;
-    // A zero sum makes cmp rise in phase 65: the ramp turns in phase 36,
+    // A zero sum makes cmp rise near phase 64: the ramp turns in phase 36,
     // rises 26 LSB plus the reset gates' step of about 1 LSB, and the
-    // comparator trips 1.2 to 1.6 us later. Sixteen periods before that
-    // edge, less the synchroniser's latency, opens the window.
+    // comparator trips 2.4 to 2.6 us later. The window opens sixteen periods
+    // before phase 65, less the synchroniser's latency, and the calibration
+    // trim takes up the difference.
     localparam phase_t WINDOW_FIRST  = 7'd49;
     localparam phase_t WINDOW_LENGTH = 7'd32;
     localparam phase_t WRITE_FIRST   = 7'd61;
@@ -219,8 +221,8 @@ module row_ctrl #(
 
         // Count until the first rise
         // A rise inside the window is accepted even when cmp was still high
-        // as the window opened, because the comparator falls about 3 us
-        // after the ramp passes the summing load, and that would lose codes
+        // as the window opened, because the comparator falls 1.5 to 1.7 us
+        // after the ramp passes its trip point, and that would lose codes
         // near -16. Without a rise the window closes on count 0 if cmp is
         // still high (-16) and on 31 if it is low (+15), because the shared
         // ramp goes on rising and cmp may rise before the publish phase.
