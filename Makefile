@@ -86,19 +86,30 @@ test: pytest signoff
 pytest:
 	python3 -m pytest -q
 
-# Every configuration runs at once into its own log, and the logs are
-# printed in turn, because the row and the column each take most of a run.
+# The two long configurations run side by side with four cores each, and
+# the short ones follow each other on one more. A run given every core of a
+# shared machine can pass its time-out, which fails its checks.
+SIGNOFF_LONG := signoff/akasha_column.toml signoff/row.toml
+SIGNOFF_SHORT := $(filter-out $(SIGNOFF_LONG),$(CONFIGS))
+SIGNOFF_LONG_CORES := 4
+
 signoff: cosim layout
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^$$' || echo "none"
 	@mkdir -p build/logs
-	@for config in $(CONFIGS); do \
+	@rm -f build/logs/*.log build/logs/*.status
+	@for config in $(SIGNOFF_LONG); do \
 		name=$$(basename $$config .toml); \
-		rm -f build/logs/$$name.log build/logs/$$name.status; \
 		echo "signoff run $$config, logged in build/logs/$$name.log"; \
-		( signoff run $$config > build/logs/$$name.log 2>&1; \
+		( signoff run $$config -j $(SIGNOFF_LONG_CORES) > build/logs/$$name.log 2>&1; \
 		  echo $$? > build/logs/$$name.status ) & \
 	done; \
+	( for config in $(SIGNOFF_SHORT); do \
+		name=$$(basename $$config .toml); \
+		echo "signoff run $$config, logged in build/logs/$$name.log"; \
+		signoff run $$config -j 1 > build/logs/$$name.log 2>&1; \
+		echo $$? > build/logs/$$name.status; \
+	done ) & \
 	wait; \
 	status=0; \
 	for config in $(CONFIGS); do \

@@ -1,7 +1,7 @@
 # Multiply-accumulate core
 
 set here [file dirname [file normalize [info script]]]
-foreach part {common amem gilbert load} {
+foreach part {amem gilbert load} {
     source [file join $here $part.tcl]
 }
 
@@ -180,11 +180,4 @@ foreach {net height width} $core(lines) {
 pin outp m2 0.2 $core(outp_y)
 pin outn m2 0.2 $core(outn_y)
 
-# Drop the scratch cell that held the generator's first copies
-cellname delete device_scratch
-
 save core
-writeall force
-gds write core
-puts "layout: wrote core.mag and core.gds"
-quit -noprompt
