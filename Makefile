@@ -63,9 +63,9 @@ flow:
 model: cosim layout
 	signoff sim signoff/akasha_column.toml model --corner tt
 
-# Run the 16 by 16 edge image through the model fitted at typical, outside CI
+# Run the 16 by 16 edge image through the row model fitted at typical, outside CI
 image: layout
-	signoff sim signoff/crossings/datasheet.toml image --corner tt
+	signoff sim signoff/crossings/row_datasheet.toml image --corner tt
 
 # Estimate the noise of the core and the comparator from .noise, outside CI
 noise: layout
@@ -77,7 +77,7 @@ plots: cosim layout layout-png
 	signoff sim signoff/akasha_column.toml droop --corner tt,ss_cold,ff_hot --at temp=70
 	signoff sim signoff/akasha_column.toml column --corner tt,ss_cold,ff_hot
 	signoff sim signoff/akasha_column.toml model --corner tt
-	signoff sim signoff/crossings/datasheet.toml image --corner tt
+	signoff sim signoff/crossings/row_datasheet.toml image --corner tt
 	python3 -m akasha.plots spectrum droop kernels transfer image
 
 # Run every test: pytest, then the sign-off of each configuration

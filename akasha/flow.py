@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "row_ctrl.sdc"
 BENCHES = ROOT / "benches" / "logic"
-MODEL = ROOT / "model" / "column_analog.sv"
+MODEL = (ROOT / "model" / "row_analog.sv", ROOT / "model" / "column_analog.sv")
 CORES = 2
 CORNERS = ("slow", "fast")
 TYPICAL = "sky130_fd_sc_hd__tt_025C_1v80.lib"
@@ -219,7 +219,7 @@ def simulate(work, netlist, testbench):
     # get 100 ps to their outputs, because the testbench checks them 1 ns
     # after it asserts rst_n and a delay of 1 ns would race that check.
     run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#0.1", "-DGATE_LEVEL",
-         "-I", str(BENCHES), "-s", testbench.stem, "-o", str(binary), str(testbench), str(MODEL),
+         "-I", str(BENCHES), "-s", testbench.stem, "-o", str(binary), str(testbench), *(str(path) for path in MODEL),
          str(netlist),
          str(models / "primitives.v"), str(models / "sky130_fd_sc_hd.v")],
         work / "gate_level_build.log")

@@ -1,4 +1,4 @@
-# Image run through the column model
+# Image run through the row model
 
 import argparse
 import math
@@ -89,41 +89,75 @@ def errors(codes, sums, zero, full):
     return np.abs(np.asarray(codes) - ideal)
 
 
+def row_frames(operands, columns):
+    """Deal conversions to the columns, one a column in each frame.
+
+    The first two frames convert zero and full scale in every column, for
+    each column's own correction, and the last frame is filled with zeros.
+    Returns the frames and, for each conversion, its (frame, column).
+    """
+    frames = [[(0.0,) * 8] * columns, [(1.0,) * 8] * columns]
+    places = []
+    for index, entry in enumerate(operands):
+        frame, column = divmod(index, columns)
+        if column == 0:
+            frames.append([(0.0,) * 8] * columns)
+        frames[-1][column] = entry
+        places.append((frame + 2, column))
+    return frames, places
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m akasha.image",
-                                     description="Run a 16 by 16 edge image through the fitted column model.")
-    parser.parse_args(argv)
+                                     description="Run a 16 by 16 edge image through the fitted row model.")
+    parser.add_argument("--columns", type=int, default=4, help="columns of the row")
+    arguments = parser.parse_args(argv)
+    columns = arguments.columns
     started = time.time()
     try:
         folder, header, netlist, vdd = model.command_environment("build/image")
-        parameters = model.block_parameters(folder, header, netlist, vdd, Path.cwd())
+        parameters = model.block_parameters(folder, header, netlist, vdd, Path.cwd(),
+                                            ramp_deck="ramp_row" if columns > 1 else "ramp",
+                                            comparators=columns)
 
-        # zero and full scale first, for the correction
+        # every partial sum of the three masks, four columns a frame
         image = edge_image()
-        conversions = [(0.0,) * 8, (1.0,) * 8]
-        names = []
-        sums = []
+        operands, names, sums = [], [], []
         for name, mask in MASKS.items():
-            operands, ideal = partial_sums(image, mask)
-            conversions += operands
+            entries, ideal = partial_sums(image, mask)
+            operands += entries
             sums += list(ideal)
-            names += [name] * len(operands)
-        say(f"image: {len(conversions) - 2} partial sums and two reference conversions")
-        built = modelrun.build(folder)
-        run = modelrun.run(built, parameters, conversions, folder, "image")
-        zero, full = run.results[0], run.results[1]
-        if zero.overflow or full.overflow or full.code == zero.code:
-            raise model.BenchError("the zero or full-scale conversion of the image run is unusable")
-        codes = np.array([result.code for result in run.results[2:]])
-        clipped = sum(result.overflow for result in run.results[2:])
-        error = errors(codes, sums, zero.code, full.code)
+            names += [name] * len(entries)
+        frames, places = row_frames(operands, columns)
+        say(f"image: {len(operands)} partial sums in {len(frames)} frames of {columns} columns, "
+            f"the first two at zero and full scale")
+        built = modelrun.build_row(folder, columns)
+        run = modelrun.run_row(built, parameters, frames, folder, "image", columns)
+
+        # correct each column by its own zero and full-scale conversions
+        zero = [result.code for result in run.frames[0]]
+        full = [result.code for result in run.frames[1]]
+        for column in range(columns):
+            unusable = run.frames[0][column].overflow or run.frames[1][column].overflow
+            if unusable or full[column] == zero[column]:
+                raise model.BenchError(f"column {column}'s zero or full-scale conversion is unusable")
+            say(f"  column {column}: zero reads {zero[column]}, full scale {full[column]}, "
+                f"trim {run.calibrations[column][2]}")
+        results = [run.frames[frame][column] for frame, column in places]
+        codes = np.array([result.code for result in results])
+        dealt = np.array([column for _, column in places])
+        clipped = sum(result.overflow for result in results)
+        error = errors(codes, sums, np.array(zero)[dealt], np.array(full)[dealt])
         np.savez(folder / "image.npz", image=image, names=np.array(names), sums=np.array(sums),
-                 codes=codes, zero=zero.code, full=full.code)
-        say(f"image: zero reads {zero.code}, full scale {full.code}, {clipped} partial sums overflowed")
+                 codes=codes, columns=dealt, zero=np.array(zero), full=np.array(full))
+        say(f"image: {clipped} partial sums overflowed")
         for name in MASKS:
             chosen = np.array(names) == name
             say(f"  {name}: worst {np.max(error[chosen]):.3f} LSB, rms "
                 f"{np.sqrt(np.mean(error[chosen] ** 2)):.3f} LSB over {np.sum(chosen)} sums")
+        for column in range(columns):
+            chosen = dealt == column
+            say(f"  column {column}: worst {np.max(error[chosen]):.3f} LSB over {np.sum(chosen)} sums")
         print_figure("image_worst_lsb", float(np.max(error)))
         print_figure("image_rms_lsb", float(np.sqrt(np.mean(error ** 2))))
     except (model.BenchError, FitError, modelrun.ModelError) as failure:

@@ -12,7 +12,7 @@ from akasha.figures import say
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = (ROOT / "rtl" / "row_ctrl.sv", ROOT / "rtl" / "column_ctrl.sv")
-MODEL = ROOT / "model" / "column_analog.sv"
+MODEL = (ROOT / "model" / "row_analog.sv", ROOT / "model" / "column_analog.sv")
 BENCHES = ROOT / "benches" / "logic"
 
 COMPILE_SECONDS = 120
@@ -125,7 +125,7 @@ def run_testbench(top, source, figure, folder, plusargs=()):
     program = folder / f"{top}.vvp"
     program.unlink(missing_ok=True)
 
-    sources = [BENCHES / source, *DESIGN, MODEL]
+    sources = [BENCHES / source, *DESIGN, *MODEL]
     say(f"compiling {top} from {', '.join(path.name for path in sources)}")
     run(["iverilog", "-g2012", "-I", str(BENCHES), "-s", top, "-o", str(program),
          *map(str, sources)],

@@ -82,9 +82,9 @@ def kit_cells(deck_text, netlist, target):
     Path(target).write_text("* Kit cells of the column bench\n" + "\n".join(blocks) + "\n")
 
 
-def column_deck(target, header, netlist, root):
-    """Write the column bench with the corner's header and cells in front."""
-    text = Path(root, COLUMN_DECK).read_text().splitlines()
+def column_deck(target, header, netlist, root, deck=COLUMN_DECK):
+    """Write the column bench, or another, with the corner's header and cells in front."""
+    text = Path(root, deck).read_text().splitlines()
     title, body = text[0], text[1:]
     cells = Path(target).with_name("kit_cells.spice")
     kit_cells("\n".join(body), netlist, cells)
@@ -252,15 +252,23 @@ def fit_blocks(folder, vdd):
     return parameters
 
 
-def block_parameters(folder, header, netlist, vdd, root):
-    """Run the block decks one after another and fit the model to them."""
+def block_parameters(folder, header, netlist, vdd, root, ramp_deck="ramp", comparators=1):
+    """Run the block decks one after another and fit the model to them.
+
+    A row's ramp deck carries its comparators on one core, so they trip
+    together and the fitted kicks are divided among them.
+    """
     for deck in DECKS:
-        say(f"block deck {deck}")
-        write_deck(Path(root, "benches", "model", f"{deck}.sp"), Path(folder, f"{deck}.sp"),
+        source = ramp_deck if deck == "ramp" else deck
+        say(f"block deck {source}")
+        write_deck(Path(root, "benches", "model", f"{source}.sp"), Path(folder, f"{deck}.sp"),
                    header, netlist, root)
         process, log = start_ngspice(deck, folder)
         finish_ngspice(deck, folder, process, log, timeout=900)
-    return fit_blocks(folder, vdd)
+    parameters = fit_blocks(folder, vdd)
+    parameters["kick_rise"] /= comparators
+    parameters["kick_fall"] /= comparators
+    return parameters
 
 
 # Figures

@@ -24,7 +24,7 @@ DEFAULT_RUNS = {
     "droop": "build/signoff/akasha_column.sim.droop/spec/droop",
     "kernels": "build/signoff/akasha_column.sim.column/spec",
     "transfer": "build/signoff/akasha_column.sim.model/spec/model/tt",
-    "image": "build/signoff/datasheet.sim.image/spec/image/tt",
+    "image": "build/signoff/row_datasheet.sim.image/spec/image/tt",
 }
 WIDTH_PX = 640
 HEIGHT_PX = 400
@@ -392,12 +392,13 @@ def plot_image(run, out):
         raise PlotError(f"{shown_path(path)} was not written")
     data = np.load(path)
     image, names, sums, codes = data["image"], data["names"], data["sums"], data["codes"]
-    zero, full = float(data["zero"]), float(data["full"])
+    dealt = data["columns"]
+    zero, full = data["zero"][dealt], data["full"][dealt]
     chosen = names == "steered"
     side = image.shape[0] - 2
     if np.sum(chosen) != side * side:
         raise PlotError(f"{shown_path(path)} does not hold one steered sum a pixel")
-    ideal = (zero + (full - zero) * sums[chosen] / 4.0).reshape(side, side)
+    ideal = (zero[chosen] + (full[chosen] - zero[chosen]) * sums[chosen] / 4.0).reshape(side, side)
     column = codes[chosen].reshape(side, side).astype(float)
 
     plt = pyplot()
@@ -407,7 +408,7 @@ def plot_image(run, out):
     axes[0].set_title("input", fontsize=9)
     limit = max(np.max(np.abs(ideal)), np.max(np.abs(column)))
     for each, values, title in ((axes[1], ideal, "numpy, corrected"),
-                                (axes[2], column, "column model")):
+                                (axes[2], column, "row model")):
         shown = each.imshow(values, cmap="coolwarm", vmin=-limit, vmax=limit)
         each.set_title(f"{title} (LSB)", fontsize=9)
     figure.colorbar(shown, ax=list(axes[1:]), shrink=0.8)
@@ -416,7 +417,7 @@ def plot_image(run, out):
         each.set_yticks([])
     error = np.abs(column - ideal)
     caption = (f"Run: image bench at {command_run_text(run)}, steered 30 degree gradient of every "
-               f"interior pixel through the fitted model, worst {np.max(error):.2f} LSB; "
+               f"interior pixel through the fitted row model, four partial sums a frame and each column corrected by its own zero and full scale, worst {np.max(error):.2f} LSB; "
                f"{shown_path(run)}")
     return save(plt, figure, out, "Image run", caption)
 

@@ -461,3 +461,54 @@ of that reaches the ramp. The clamp stays, because it keeps every pair
 device in saturation at every corner. The planted fault that leaves one
 clamp out is therefore not caught by row_crosstalk, and it is listed in
 signoff/pending.
+
+Comparator delay of the drawn first stage
+-----------------------------------------
+
+The comparator's rise delay on the column's ramp slope, with its summing
+lines at vref, grew from 0.84, 1.29 and 0.55 us on the schematic to 2.48,
+3.07 and 2.05 us on the drawn block at tt, ss_cold and ff_hot
+(``signoff sim signoff/comparator.toml comparator_delay`` with and without
+``--schematic``). stage1 swings on a 20 nA mirror, so every femtofarad on it
+counts. Adding capacitors one at a time to a stripped extraction showed
+about 0.7 us for each 5 to 10 fF on stage1 and 0.02 us or less on the diode
+line and the tails. Five redraws took the coupling from the diode line to
+stage1 from 27 fF to 1.45 fF and the tt delay from 3.4 to 2.48 us. The
+14.5 fF that remains comes mostly from the stage1 drain strips beside the
+input gates and the clamp's gate pad. The delay moves every code by the
+same time, which the calibration removes, and it stays well inside the
+count window, so the block's own row holds the drawn delay.
+
+MIM bottom plate on metal4
+--------------------------
+
+The kit's cap_mim_m3_1 brings its bottom plate up to metal4 on a strip
+along the right side of the capacitor. A metal4 strap that left a bias
+capacitor's top plate to the right shorted the plates, and LVS found vbp and
+vbc on vdd. The straps leave from the top or bottom edge instead.
+
+Sign-off time-outs on a shared machine
+--------------------------------------
+
+`make signoff` ran the three configurations at once, each with every core
+of the machine, so up to 24 simulations shared 8 cores. In one CI run on a
+loaded machine a row bench passed its 30-minute time-out and every row of
+signoff/row.toml failed with it. The two long configurations now run side
+by side with four cores each, the short ones follow each other on one more,
+and the row bench's time-out is 60 minutes.
+
+Row model against the transistor row
+------------------------------------
+
+The row model with its ramp fitted from a deck of the row's ramp and four
+comparators on one core differs from its own transistor row at tt by up to
+2.08 LSB after each column's two-point correction (``signoff sim
+signoff/row.toml row_model --corner tt``). The model reads every column the
+same, full scale 12 and negative full scale -13. The transistor row reads
+column 0's full scale as 13 in the frame where the other columns sit at zero
+and a kernel, and 12 in the other columns, whose frames hold two or three
+full scales. The correction divides by that full scale, so one code there
+moves column 0's negative full scale by 1.1 LSB. Setting the fitted kicks
+to zero or to four times their value changes no model code, so the
+difference is not the kick. The row model stays with its miss listed in
+signoff/pending.

@@ -124,7 +124,7 @@ module column_model_tb;
             $fdisplay(output_file, "calibration %0d %0d %0d",
                       $signed(code), overflow, $signed(trim));
         if (valid) begin
-            edge_ns = analog.last_rise_ns;
+            edge_ns = analog.row.last_rise_ns[0];
             late = PERIOD_NS * $ceil((edge_ns - PERIOD_NS / 2) / PERIOD_NS)
                    + PERIOD_NS / 2 - edge_ns;
             $fdisplay(output_file, "result %0d %0d %0d %.6f", results,

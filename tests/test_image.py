@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from akasha.image import (LAPLACIAN, MASKS, SOBEL, STEERED, edge_image, errors,
-                          partial_masks, partial_sums)
+                          partial_masks, partial_sums, row_frames)
 
 
 def step_image(level, left_negative=True, size=6):
@@ -90,3 +90,14 @@ def test_errors_against_the_corrected_line():
     # zero reads 1 and +4 reads 13, so a sum of 2 should read 7
     found = errors([7, 9, 4], [2.0, 2.0, 1.0], zero=1, full=13)
     assert found == pytest.approx([0.0, 2.0, 0.0])
+
+
+def test_row_frames_deal_one_sum_a_column():
+    operands = [(float(k),) * 8 for k in range(1, 7)]
+    frames, places = row_frames(operands, 4)
+    assert frames[0] == [(0.0,) * 8] * 4 and frames[1] == [(1.0,) * 8] * 4
+    assert len(frames) == 4
+    assert places == [(2, 0), (2, 1), (2, 2), (2, 3), (3, 0), (3, 1)]
+    assert frames[3][1] == (6.0,) * 8 and frames[3][2] == (0.0,) * 8 and frames[3][3] == (0.0,) * 8
+    for entry, (frame, column) in zip(operands, places):
+        assert frames[frame][column] == entry

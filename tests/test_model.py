@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from akasha import blockfit, model, modelrun
+from akasha import blockfit, model, modelrun, rowmodel
 from akasha.fitting import FitError, crossings, levenberg_marquardt, line
 from akasha.kernels import KERNELS
 
@@ -171,3 +171,45 @@ def test_model_at_its_typical_fit(tmp_path):
     assert codes["sobel"] < 0 < codes["laplacian"] < codes["steered"]
     with pytest.raises(modelrun.ModelError):
         modelrun.run(image, {"no_such_parameter": 1.0}, model.kernel_conversions(), tmp_path, "bad")
+
+
+def test_row_results_must_be_whole(tmp_path):
+    path = tmp_path / "row_results.txt"
+    lines = ["calibration 0 -2 0 -2", "calibration 1 -3 0 -3",
+             "result 0 0 1 0 1.4", "result 0 1 -5 0 -4.6", "result 1 0 12 1 12.5", "result 1 1 0 0 0.2"]
+    path.write_text("\n".join(lines) + "\n")
+    run = modelrun.read_row_results(path, 2, 2)
+    assert [item[2] for item in run.calibrations] == [-2, -3]
+    assert [[item.code for item in frame] for frame in run.frames] == [[1, -5], [12, 0]]
+    assert run.frames[1][0].overflow
+    with pytest.raises(modelrun.ModelError):
+        modelrun.read_row_results(path, 3, 2)
+    path.write_text("\n".join(lines[:1] + lines[2:]) + "\n")
+    with pytest.raises(modelrun.ModelError):
+        modelrun.read_row_results(path, 2, 2)
+    path.write_text("\n".join(lines[:2] + lines[3:]) + "\n")
+    with pytest.raises(modelrun.ModelError):
+        modelrun.read_row_results(path, 2, 2)
+
+
+def test_row_of_one_is_the_column(tmp_path):
+    # the column model is the row model with one column, so both runs agree
+    conversions = model.kernel_conversions()
+    column = modelrun.run(modelrun.build(tmp_path), {}, conversions, tmp_path, "column")
+    image = modelrun.build_row(tmp_path, 1)
+    row = modelrun.run_row(image, {}, [[entry] for entry in conversions], tmp_path, "row", 1)
+    assert row.calibrations[0] == (column.calibration, column.calibration_overflow, column.trim)
+    assert [frame[0].code for frame in row.frames] == [result.code for result in column.results]
+
+
+def test_row_model_keeps_its_columns_apart(tmp_path):
+    # column 0 holds zero while the others swing between the full scales
+    frames = rowmodel.schedule_frames()
+    image = modelrun.build_row(tmp_path, 4)
+    run = modelrun.run_row(image, {}, frames, tmp_path, "row", 4)
+    codes = [[result.code for result in frame] for frame in run.frames]
+    assert codes[0][0] == codes[1][0] == 0
+    assert all(code >= 10 for code in codes[0][1:]) and all(code <= -10 for code in codes[1][1:])
+    assert len({item[2] for item in run.calibrations}) == 1
+    mapped = rowmodel.corrected_columns(run.frames, run.frames)
+    assert all(abs(value - code) < 1e-9 for column in mapped for _, value, code in column)
