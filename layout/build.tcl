@@ -17,6 +17,15 @@ foreach block $blocks {
 # Drop the scratch cell that held the generator's first copies
 cellname delete device_scratch
 
+# Refuse to write a cell that was read from the kit
+foreach cell [cellname list allcells] {
+    set path [cellname list filepath $cell]
+    if {[info exists env(PDK_ROOT)] && [string first $env(PDK_ROOT) $path] == 0} {
+        puts "error: $cell was read from the kit ($path), and writeall would write it there"
+        quit -noprompt
+    }
+}
+
 # Write every cell, then each block's GDS
 writeall force
 foreach block $blocks {

@@ -145,3 +145,14 @@ proc pad_y {kind w} {
     if {[string match *nfet* $kind]} {set gap 0.275} else {set gap 0.32}
     return [expr {$w / 2.0 + $gap}]
 }
+
+# Read a kit standard cell from a copy in the build folder. writeall writes
+# every cell back to the file it was read from, so a cell read from the kit
+# would be written into the kit.
+proc kit_cell {name} {
+    global env
+    if {![file exists $name.mag]} {
+        file copy [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd mag $name.mag] $name.mag
+    }
+    return $name
+}

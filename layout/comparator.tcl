@@ -426,9 +426,7 @@ proc draw_comparator {} {
     save comparator
 }
 
-# Read the kit inverter from a copy beside the build, so that the
-# configuration's one mag_path finds it
-set inverter_mag [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd mag sky130_fd_sc_hd__inv_1.mag]
-file copy -force $inverter_mag [pwd]
+# Read the kit inverter from a copy beside the build
+kit_cell sky130_fd_sc_hd__inv_1
 puts "layout: drawing comparator"
 draw_comparator

@@ -19,7 +19,7 @@ set drivers(bottom) -1.5
 proc drivers_cell {kind name x} {
     snap internal
     box values [u $x] 0 [u $x] 0
-    getcell sky130_fd_sc_hd__$kind child 0 0 parent [u $x] 0
+    getcell [kit_cell sky130_fd_sc_hd__$kind] child 0 0 parent [u $x] 0
     identify $name
 }
 

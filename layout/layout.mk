@@ -1,7 +1,7 @@
 # Layout of the drawn blocks
 
 LAYOUT_DIR := build/layout
-LAYOUT_BLOCKS := core bias comparator drivers drivers_row
+LAYOUT_BLOCKS := core bias comparator ramp ramp_row drivers drivers_row
 LAYOUT_SCRIPTS := $(wildcard layout/*.tcl)
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
