@@ -512,3 +512,25 @@ moves column 0's negative full scale by 1.1 LSB. Setting the fitted kicks
 to zero or to four times their value changes no model code, so the
 difference is not the kick. The row model stays with its miss listed in
 signoff/pending.
+
+Layout slips that only the extracted simulation could catch
+-----------------------------------------------------------
+
+A planted layout slip that LVS passes and an extracted row catches was
+sought in the comparator, whose rise delay follows the capacitance on
+stage1 closely. Capacitors added to its extraction at ss_cold showed that
+the delay row (at most 3.9 us, 3.07 us as drawn) fails with about 12.5 fF
+more from stage1 to vss, 6.3 fF to the diode line or 2.5 fF to stage2.
+Eight single slips were drawn on copies, and each still matched in LVS and
+met the row at tt, ss_cold and ff_hot: stage1's trunk on metal3 (2.61,
+3.22 and 2.16 us), stage1's trunk 3.0 um wide (2.67, 3.29, 2.22), the
+quad's stage1 strips without their metal1 (2.65, 3.26, 2.20), XMlb without
+its drain vias (2.52, 3.12, 2.09), the diode trunk beside stage1 (2.63,
+3.25, 2.19), stage2's run 1.3 um wide (2.71, 3.31, 2.30) and 3.0 um wide
+(2.89, 3.51, 2.48), and stage2's trunk moved next to stage1 (2.27, 2.87,
+1.84). stage1 runs on metal4 in the middle of the cell, so no single
+coordinate, width or layer slip adds more than about 3 fF without a short
+that LVS finds. A dummy left out of a matched array is dropped by LVS and
+moves no figure of a nominal run, because the kit's mismatch model does not
+depend on a device's drawn neighbours. The layout fault that is planted,
+the mirror's stage1 tap drawn on XMlb's source strip, is caught by LVS.
