@@ -86,10 +86,10 @@ test: pytest signoff
 pytest:
 	python3 -m pytest -q
 
-# The two long configurations run side by side with four cores each, and
-# the short ones follow each other on one more. A run given every core of a
+# The long configurations run side by side with four cores each, and the
+# short ones follow each other on one more. A run given every core of a
 # shared machine can pass its time-out, which fails its checks.
-SIGNOFF_LONG := signoff/akasha_column.toml signoff/row.toml
+SIGNOFF_LONG := signoff/akasha_column.toml signoff/row.toml $(wildcard signoff/row4.toml)
 SIGNOFF_SHORT := $(filter-out $(SIGNOFF_LONG),$(CONFIGS))
 SIGNOFF_LONG_CORES := 4
 

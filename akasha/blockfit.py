@@ -9,10 +9,11 @@ from akasha.fitting import FitError, crossings, levenberg_marquardt, line
 UNITS = 4
 FULL = 0.05
 PERIOD = 1e-6
-# Ramp deck: reset released and the fall started at 20.5 us, the fall
-# stopped at 46.5 us
-RAMP_RELEASE = 20.5e-6
-RAMP_TURN = 46.5e-6
+# Ramp deck: a whole frame first, so that the ramp's reset dumps its charge
+# into vref as in the column, then the reset released and the fall started
+# at 120.5 us, and the fall stopped at 146.5 us
+RAMP_RELEASE = 120.5e-6
+RAMP_TURN = 146.5e-6
 # Memory deck: precharge in phase 0 at 40.5 us, read from 42.5 us
 READ_OPEN = 42.5e-6
 READ_SAMPLE = 49.5e-6

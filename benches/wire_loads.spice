@@ -1,6 +1,6 @@
 * Estimated wire loads of the column's control and bias lines
-* The same loads as in cells/column.spice, for benches that wire the
-* column's blocks themselves.
+* Used by the block decks of the model, which wire the column's blocks
+* themselves. The drawn column macro holds the real wires.
 Cwwa write_a 0 20f
 Cwwab write_a_b 0 20f
 Cwwb write_b 0 20f

@@ -17,21 +17,4 @@ Xcmp ramp vref outp outn cmp vbn iref vdd vss comparator
 Xdrv wr_a wr_b rd_a rd_b pre ramp_rst ramp_dn write_a write_a_b write_b write_b_b
 + read_a read_a_b read_b read_b_b precharge precharge_b reset reset_b down vdd vss drivers
 
-* estimated wire loads
-Cwwa write_a vss 20f
-Cwwab write_a_b vss 20f
-Cwwb write_b vss 20f
-Cwwbb write_b_b vss 20f
-Cwra read_a vss 20f
-Cwrab read_a_b vss 20f
-Cwrb read_b vss 20f
-Cwrbb read_b_b vss 20f
-Cwpc precharge vss 20f
-Cwpcb precharge_b vss 20f
-Cwrr reset vss 5f
-Cwrrb reset_b vss 5f
-Cwdn down vss 5f
-Cwramp ramp vss 10f
-Cwvbp vbp vss 20f
-Cwvbc vbc vss 20f
 .ends column

@@ -500,18 +500,20 @@ and the row bench's time-out is 60 minutes.
 Row model against the transistor row
 ------------------------------------
 
-The row model with its ramp fitted from a deck of the row's ramp and four
-comparators on one core differs from its own transistor row at tt by up to
-2.08 LSB after each column's two-point correction (``signoff sim
-signoff/row.toml row_model --corner tt``). The model reads every column the
-same, full scale 12 and negative full scale -13. The transistor row reads
+On the schematic converter, the row model with its ramp fitted from a deck
+of the row's ramp and four comparators on one core differed from its own
+transistor row at tt by up to 2.08 LSB after each column's two-point correction (``signoff sim
+signoff/row.toml row_model --corner tt``). The model read every column the
+same, full scale 12 and negative full scale -13. The transistor row read
 column 0's full scale as 13 in the frame where the other columns sit at zero
 and a kernel, and 12 in the other columns, whose frames hold two or three
 full scales. The correction divides by that full scale, so one code there
 moves column 0's negative full scale by 1.1 LSB. Setting the fitted kicks
 to zero or to four times their value changes no model code, so the
-difference is not the kick. The row model stays with its miss listed in
-signoff/pending.
+difference is not the kick. With the converter simulated from its layouts
+and the ramp deck's preceding frame, the same bench reads 1.0 LSB, at the
+limit, with every column's negative full scale one code apart (``signoff sim
+signoff/row.toml row_model --corner tt``).
 
 Layout slips that only the extracted simulation could catch
 -----------------------------------------------------------
@@ -534,3 +536,27 @@ that LVS finds. A dummy left out of a matched array is dropped by LVS and
 moves no figure of a nominal run, because the kit's mismatch model does not
 depend on a device's drawn neighbours. The layout fault that is planted,
 the mirror's stage1 tap drawn on XMlb's source strip, is caught by LVS.
+
+Model agreement on the drawn converter
+--------------------------------------
+
+With the comparator, ramp, bias and drivers simulated from their layouts,
+model_agreement read 1.5 LSB at tt against its limit of 1 LSB, and 1.0 at
+ss_cold and ff_hot (attempt 1, ``make signoff`` on this tree before the
+change below). The drawn comparator's rise delay is 3.7 us in the column,
+against about 2.4 us on its schematic.
+
+The ramp deck started from an operating point, so its one frame had no
+reset dump: the column's reset connects a ramp about 35 mV above vref and
+lifts vref by about 1 mV, which settles in a few microseconds. The deck now
+runs a whole frame first and fits the second. Its zero conversion then rises
+65.88 us into the frame, against 65.906 us in the transistor column and
+66.12 us before (attempt 2, ``signoff sim signoff/akasha_column.toml model
+--corner tt,ss_cold,ff_hot``, 1.5, 1.0 and 0.0 LSB). At tt the model's raw
+zero conversion falls 0.12 period later than the transistors', and the
+transistors' zero sits 0.09 period before a clock edge. So the calibration
+trims the model by one code more, and Sobel, Laplacian and steered each
+round one code apart, while the unquantised codes agree within 0.2 LSB. The
+row stays listed in signoff/pending. The ramp's step at the comparator's
+falling edge (-0.31 mV on the ramp, -0.21 mV on vref, which recovers within
+about 6 us) was checked against the deck and is modelled as it is.

@@ -1,4 +1,4 @@
-"""Picture of the drawn core"""
+"""Picture of a drawn block"""
 
 import os
 import sys
@@ -46,4 +46,4 @@ def main(gds, png, width=1600):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1], sys.argv[2])
+    main(sys.argv[1], sys.argv[2], *(int(value) for value in sys.argv[3:4]))

@@ -77,7 +77,7 @@ def test_read_table(tmp_path):
 def synthetic_ramp(kind, fall, fall_above, rise, rise_above, kick_fall, release_step, turn_step,
                    outp, delay=2e-6, step=20e-9):
     """A ramp record with known rates, steps and comparator edges."""
-    time = np.arange(0, 105e-6, step)
+    time = np.arange(0, blockfit.RAMP_RELEASE + 84.5e-6, step)
     ramp = np.empty_like(time)
     cmp = np.empty_like(time)
     level = 0.0

@@ -27,10 +27,13 @@ Xcore a_in0 a_in1 a_in2 a_in3 w_in0 w_in1 w_in2 w_in3 vcm_a vcm_w outp outn vbp 
 + on off on off on off on off off on vdd 0 core
 
 * ramp controls through the kit drivers, clock edges at 0.5 us + n us with
-* phase 0 at 10.5 us: reset until phase 10, down in phases 10 to 35, then
-* the rise until the end of the run
-Vrst ramp_rst 0 PWL(0 {vdd} 20.5u {vdd} 20.505u 0)
-Vdn ramp_dn 0 PWL(0 0 20.5u 0 20.505u {vdd} 46.5u {vdd} 46.505u 0)
+* phase 0 at 10.5 us: reset until phase 10, down in phases 10 to 35, the
+* rise, and reset again from phase 93. The second frame, with phase 0 at
+* 110.5 us, is the one fitted. Its reset finds the ramp high and dumps that
+* charge into vref, which then settles through the frame as in the column.
+Vrst ramp_rst 0 PWL(0 {vdd} 20.5u {vdd} 20.505u 0 103.5u 0 103.505u {vdd} 120.5u {vdd} 120.505u 0)
+Vdn ramp_dn 0 PWL(0 0 20.5u 0 20.505u {vdd} 46.5u {vdd} 46.505u 0
++ 120.5u 0 120.505u {vdd} 146.5u {vdd} 146.505u 0)
 Xdrv off off off off off ramp_rst ramp_dn write_a write_a_b write_b write_b_b
 + read_a read_a_b read_b read_b_b precharge precharge_b reset reset_b down vdd 0 drivers
 
@@ -48,17 +51,17 @@ set wr_singlescale
 set wr_vecnames
 save v(ramp) v(vref) v(outp) v(outn) v(cmp)
 echo "ramp: outp on outn"
-tran 20n 105u 0 50n
+tran 20n 205u 0 50n
 linearize
 wrdata ramp_zero.txt v(ramp) v(vref) v(outp) v(outn) v(cmp)
 echo "ramp: outp above outn"
 alter vall dc = 0.045
-tran 20n 105u 0 50n
+tran 20n 205u 0 50n
 linearize
 wrdata ramp_positive.txt v(ramp) v(vref) v(outp) v(outn) v(cmp)
 echo "ramp: outp below outn"
 alter vall dc = -0.045
-tran 20n 105u 0 50n
+tran 20n 205u 0 50n
 linearize
 wrdata ramp_negative.txt v(ramp) v(vref) v(outp) v(outn) v(cmp)
 .endc
