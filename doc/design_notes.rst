@@ -500,20 +500,32 @@ and the row bench's time-out is 60 minutes.
 Row model against the transistor row
 ------------------------------------
 
-On the schematic converter, the row model with its ramp fitted from a deck
-of the row's ramp and four comparators on one core differed from its own
-transistor row at tt by up to 2.08 LSB after each column's two-point correction (``signoff sim
-signoff/row.toml row_model --corner tt``). The model read every column the
-same, full scale 12 and negative full scale -13. The transistor row read
-column 0's full scale as 13 in the frame where the other columns sit at zero
-and a kernel, and 12 in the other columns, whose frames hold two or three
-full scales. The correction divides by that full scale, so one code there
-moves column 0's negative full scale by 1.1 LSB. Setting the fitted kicks
-to zero or to four times their value changes no model code, so the
-difference is not the kick. With the converter simulated from its layouts
-and the ramp deck's preceding frame, the same bench reads 1.0 LSB, at the
-limit, with every column's negative full scale one code apart (``signoff sim
-signoff/row.toml row_model --corner tt``).
+On the schematic converter, the row model differed from its own transistor
+row at tt by up to 2.08 LSB after each column's two-point correction
+(``signoff sim signoff/row.toml row_model --corner tt``). The cause is vref.
+The row resets its ramp into vref in phase 93 from about 37 mV above it,
+which lifts vref by 7.5 mV, and vref is still 1.9 mV high when the reset
+lets go in phase 10. The ramp keeps that start while vref settles within a
+few microseconds, so every fall of the row ended about 1.6 mV short of the
+ramp deck's, whose single frame began settled. The row's zero conversion
+tripped 1.3 us earlier than the deck's, the calibration read -3 against the
+model's -1, and the 0.6 period that a whole-code trim leaves moved every
+later code by about 0.6 LSB against the model. Column 0's full-scale
+correction turned one split rounding into 2.08 LSB. The number of
+comparators that trip together is not the cause: a copy of the row's ramp
+deck with three comparators on swapped inputs gave a lone rise delay within
+0.03 us of four together on the drawn comparator, and in the row a negative
+full scale rose 50.357 us into the frame both alone and three together
+(hand runs, not kept). The fitted kicks are at most 0.04 mV a comparator.
+
+The ramp decks of the column and the row now run a whole frame first and
+fit the second, whose reset dumps the ramp into vref as in the column and
+the row. With the converter simulated from its layouts the row model bench
+reads 1.0 LSB, met at its limit (trims 0 in the model and -1 in the
+transistors; every code equal but three columns' negative full scale, one
+code apart). Column 0's full scale, alone at full scale in its frame,
+still rises 0.27 us later than the three full scales of frame 1, and its
+cause is open.
 
 Layout slips that only the extracted simulation could catch
 -----------------------------------------------------------

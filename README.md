@@ -212,9 +212,12 @@ make row
 ```
 
 Run every test, pytest and then `signoff run` on each configuration in
-`signoff/` (`akasha_column.toml` for the whole column, `row.toml` for the row
-of four, `core.toml` for the drawn core), all three at once, each into its
-own log in `build/logs`, which is printed when all have finished:
+`signoff/`, each into its own log in `build/logs`, which is printed when all
+have finished. `akasha_column.toml` (the whole column), `row.toml` (the row
+of four) and `row4.toml` (the drawn row macro) run side by side with four
+cores each. The drawn blocks' own configurations (`core.toml`, `bias.toml`,
+`comparator.toml`, `ramp.toml`, `drivers.toml`) and the column macro's
+(`column.toml`) follow each other on one more core.
 
 ```
 make test
@@ -230,11 +233,11 @@ Other targets, none of them run by CI:
 | `make model` | the model bench at tt: block fits, model run, transistor column, agreement |
 | `make logic` | the testbenches of the conversion control in Icarus, N = 1 and N = 4 |
 | `make flow` | the stock OpenROAD flow of the conversion control at N = 1, with its slack, violations and power (`python3 -m akasha.flow --columns 4` for the row) |
-| `make image` | the 16 by 16 edge image through the model fitted at tt |
+| `make image` | the 16 by 16 edge image through the row model fitted at tt, four partial sums a frame |
 | `make noise` | the noise estimate of the core and the comparator from `.noise` |
 | `make plots` | the datasheet's plots in doc/ from their own runs |
 | `make crossings`, `make powerup` | the crossing and power-up runs of doc/crossing_runs.rst |
-| `make layout`, `make layout-png` | the core's layout and its picture |
+| `make layout`, `make layout-png` | every drawn block and the column and row macros with their LEF views, and the pictures of the core and the macros |
 
 ## Conversion timing
 
@@ -343,11 +346,12 @@ and `python3 -m akasha.flow --columns 4`).
 |---|---|
 | cells | one SPICE subcircuit a block, and the column and row of four that hold them |
 | rtl | conversion control (row_ctrl and its one-column wrapper column_ctrl), the d_cosim wrappers and bridges |
-| model | real-number SystemVerilog model of the column's analog blocks, and its run |
+| model | real-number SystemVerilog model of a row of N columns on one ramp (the column is N = 1), and its runs |
+| macros | Verilog blackboxes of the column and row macros, with their supply pins under USE_POWER_PINS |
 | benches | ngspice decks of the specification's rows and of the row, the generated operand stimuli, the model's block decks (benches/model) and the Icarus testbenches of the conversion control (benches/logic) |
 | flow | configuration, constraints and post-tree script of the routed flow |
 | akasha | measurement code: raw-file reader, column and row code decoders, two-tone spectrum, operand tables, model fits and bench, image run, logic and flow benches, plots |
-| layout | Magic scripts that draw the core from the PDK's device generators, and the picture script |
+| layout | Magic scripts that draw each block from the PDK's device generators and kit cells, assemble the column and row macros and write their LEF views, and the picture script |
 | tests | pytest cases, in tests/cases the inputs of the raw-file cases, which each test session writes into build/test_cases, and in tests/faults the planted faults |
 | signoff | sign-off configurations, the locked limits and the pending list, and in signoff/crossings the configurations of runs outside CI |
 | doc | datasheet, design review table, design notes, crossing and power-up runs, plots |
@@ -359,9 +363,10 @@ and the check named below must fail on that copy.
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| One of the ramp's two sink units deleted | tests/faults/ramp_sink_unit_dropped.patch | ramp_fall in signoff/akasha_column.toml (fall of about 0.5 LSB a period) |
+| One of the ramp's two sink units deleted, in the schematic and the layout | tests/faults/ramp_sink_unit_dropped.patch | ramp_fall in signoff/akasha_column.toml (fall of about 0.5 LSB a period), with LVS still matching |
 | An activation gate of one multiplier drawn onto a_ref | tests/faults/gilbert_gate_on_a_ref.patch | LVS in signoff/core.toml |
-| One of the ramp's two reference diode units deleted | tests/faults/ramp_reference_unit_dropped.patch | model_span in signoff/akasha_column.toml, from the model bench without its transistor column (the fitted model's span halves, while ramp_fall still reads about 1 LSB) |
+| One of the ramp's two reference diode units deleted, in the schematic and the layout | tests/faults/ramp_reference_unit_dropped.patch | model_span in signoff/akasha_column.toml, from the model bench without its transistor column (the fitted model's span halves, while ramp_fall still reads about 1 LSB) |
 | The first stage of the cmp synchroniser removed | tests/faults/synchroniser_stage_dropped.patch | logic_bench in signoff/akasha_column.toml (20 cases fail) |
 | A count clock gate's enable missing the last detect phase | tests/faults/count_gate_phase_dropped.patch | logic_bench in signoff/akasha_column.toml (16 cases fail) |
 | Column 1's first-stage clamp left out in the row | tests/faults/row_clamp_dropped.patch | not caught: row_crosstalk_typical in signoff/row.toml reads 0.0066 LSB against 0.25, listed in signoff/pending |
+| The comparator mirror's stage1 tap drawn on XMlb's source strip | tests/faults/comparator_mirror_tap_on_source.patch | LVS in signoff/comparator.toml |
