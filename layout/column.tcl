@@ -116,7 +116,7 @@ place core Xcore $core_x $core_y 0
 place comparator Xcmp $left $row 0
 place bias Xbias $bias_x $row 0
 place ramp Xramp $left $column(ramp_y) 0
-set drivers_anchor [expr {$column(drivers_x) + $drivers(width)}]
+set drivers_anchor [expr {$column(drivers_x) + $drivers(width,drivers)}]
 snap internal
 box values [u $drivers_anchor] [u $column(drivers_y)] [u $drivers_anchor] [u $column(drivers_y)]
 getcell drivers 180 child 0 0 parent [u $drivers_anchor] [u $column(drivers_y)]

@@ -91,7 +91,7 @@ proc draw_drivers {cell size} {
     rect m1 0 -0.24 $x 0.24
     pin vdd m1 [expr {$x / 2.0}] 2.72
     pin vss m1 [expr {$x / 2.0}] 0.0
-    set drivers(width) $x
+    set drivers(width,$cell) $x
     save $cell
 }
 
