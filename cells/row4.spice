@@ -31,22 +31,4 @@ Xcmp3 ramp vref outp_3 outn_3 cmp_3 vbn iref vdd vss comparator
 Xdrv wr_a wr_b rd_a rd_b pre ramp_rst ramp_dn write_a write_a_b write_b write_b_b
 + read_a read_a_b read_b read_b_b precharge precharge_b reset reset_b down vdd vss drivers_row
 
-* estimated wire loads: each core's own lines plus a run along the row
-Cwwa write_a vss 120f
-Cwwab write_a_b vss 120f
-Cwwb write_b vss 120f
-Cwwbb write_b_b vss 120f
-Cwra read_a vss 120f
-Cwrab read_a_b vss 120f
-Cwrb read_b vss 120f
-Cwrbb read_b_b vss 120f
-Cwpc precharge vss 120f
-Cwpcb precharge_b vss 120f
-Cwrr reset vss 5f
-Cwrrb reset_b vss 5f
-Cwdn down vss 5f
-Cwramp ramp vss 50f
-Cwvref vref vss 50f
-Cwvbp vbp vss 80f
-Cwvbc vbc vss 80f
 .ends row4

@@ -670,46 +670,57 @@ fast corners.
 The real-number model
 ---------------------
 
-``model/column_analog.sv`` is a real-number SystemVerilog model of the
-column's analog blocks, and ``model/column_model_tb.sv`` runs it with the
-conversion control ``rtl/column_ctrl.sv`` itself. Each multiplier is
+``model/row_analog.sv`` is a real-number SystemVerilog model of a row of N
+columns on one ramp, and ``model/column_analog.sv`` is the column as a row
+of one. ``model/row_model_tb.sv`` and ``model/column_model_tb.sv`` run them
+with the conversion control ``rtl/row_ctrl.sv`` itself. Each multiplier is
 I_tail tanh(alpha (v_a - o_a)) tanh(beta (v_w - o_w)), the loads are
 n U_T ln of their currents, each read node is the stored operand times the
-memory's read gain plus its pedestal, with a droop while it is read, the ramp
-falls and rises at rates that depend on the comparator's state, with steps at
-its release and turn, and the comparator trips on an offset with separate
-rise and fall delays. Its ramp starts at outn and its comparator compares
-the ramp with outp, which is the differential-difference comparator's
-V(ramp) - V(vref) = V(outp) - V(outn) with the ramp referred from vref to
-outn, so the fits refer the ramp deck's record the same way. Its defaults are
-the block fits at tt.
+memory's read gain plus its pedestal, with a droop while it is read. The
+ramp is measured from vref. It falls and rises at rates that follow the
+share of the row's comparators that are high, with steps at its release and
+turn, and each comparator's edge kicks it. Column k's comparator trips where
+the ramp equals V(outp_k) - V(outn_k) plus an offset, with separate rise and
+fall delays, which is the differential-difference comparator's
+V(ramp) - V(vref) = V(outp) - V(outn). Its defaults are the block fits at tt.
 
 The model bench (``make model``) fits these parameters at each corner from
 five block decks in ``benches/model``: a DC sweep of every multiplier into
 the loads, a current sweep of the loads, a write and read of the memory, the
 ramp with the comparator on it at the column's phases, and a DC sweep of the
-comparator. It then runs the model and the transistor column on the same
-conversions and prints model_agreement, and the model over 161 summed inputs
-from -4 to +4 for model_inl. To run the model on your own operands, compile
-it with Icarus (``iverilog -g2012 rtl/row_ctrl.sv rtl/column_ctrl.sv
-model/column_analog.sv model/column_model_tb.sv``) and give vvp a file of conversions, one line of
-four activations and four weights in normalised units each, as
-``+conversions=FILE +results=FILE``, and optionally the fits of a corner as
-``+parameters=FILE`` (the model bench writes them into its run folder as
-``kernels_parameters.txt``). ``akasha/modelrun.py`` does this from Python.
+comparator. The ramp deck runs a whole frame before the one it fits, so
+that the reset dumps the high ramp into vref as in the column. The bench
+then runs the model and the transistor column on the same conversions and
+prints model_agreement, and the model over 161 summed inputs from -4 to +4
+for model_inl. The row model bench (``signoff sim signoff/row.toml row_model
+--corner tt``) fits the row from the same decks with the row's ramp deck,
+four comparators on one core, and compares the model with its own transistor
+row on the row bench's frames, each column corrected by its own zero and
+full-scale conversions.
+
+To run the model on your own operands, compile it with Icarus
+(``iverilog -g2012 -s row_model_tb -P row_model_tb.N=4 rtl/row_ctrl.sv
+model/row_analog.sv model/row_model_tb.sv``) and give vvp a file of frames,
+one line a frame of four activations and four weights in normalised units
+for each column in turn, as ``+conversions=FILE +results=FILE``, and
+optionally the fits of a corner as ``+parameters=FILE`` (the model bench
+writes them into its run folder). ``akasha/modelrun.py`` does this from
+Python, for the column and for a row.
 
 Image run
 ---------
 
-``make image`` fits the model at tt and runs a 16 by 16 image with a step edge
-at a different angle in each quadrant (0, 30, 60 and 135 degrees) through the
-Sobel, Laplacian and 30-degree steered masks, as four-tap partial sums (980 in
-all). Each code is compared with numpy's sum after the same two-point
-correction.
+``make image`` fits the row model at tt and runs a 16 by 16 image with a
+step edge at a different angle in each quadrant (0, 30, 60 and 135 degrees)
+through the Sobel, Laplacian and 30-degree steered masks, as four-tap
+partial sums (980 in all). The row converts four partial sums in each frame,
+one a column. The first two frames convert zero and full scale in every
+column, and each column's codes are compared with numpy's sums after the
+two-point correction from its own two conversions.
 
-In the image run of ``make image`` (model fitted at tt on the
-differential-difference comparator, 2026-12-22) the model's zero conversion
-reads 0 and its +4 conversion 11, and no partial sum overflows.
+In the image run of ``make image`` (row model fitted at tt on the drawn
+converter, 2026-12-22) every column's zero conversion reads 0 and its +4
+conversion 12, every column trims 0, and no partial sum overflows.
 
 .. list-table::
    :header-rows: 1
@@ -720,24 +731,99 @@ reads 0 and its +4 conversion 11, and no partial sum overflows.
      - RMS error (LSB)
    * - Sobel
      - 392
-     - 1.40
-     - 0.41
+     - 1.80
+     - 0.61
    * - Laplacian
      - 392
-     - 1.15
-     - 0.51
+     - 1.20
+     - 0.48
    * - steered to 30 degrees
      - 196
-     - 1.19
-     - 0.43
+     - 1.84
+     - 0.55
    * - all
      - 980
-     - 1.40
-     - 0.46
+     - 1.84
+     - 0.55
 
 These are model figures. The rounding of a code alone gives up to 0.5 LSB
-and about 0.29 LSB rms. On the column's earlier comparator the model read
-+4 as 12 and the worst error was 0.80 LSB.
+and about 0.29 LSB rms. Through the column model on the schematic converter
+the worst error was 1.40 LSB and the rms 0.46 LSB.
+
+Layout
+------
+
+Every analog block is drawn by a Magic script in ``layout/`` from the PDK's
+device generators and kit cells, wired on metal by coordinates, and built
+by ``make layout`` in one Magic session into ``build/layout``. Each block has
+its own configuration in ``signoff/``, whose run checks DRC in KLayout's deck
+and Magic's full rules, LVS, extraction, and one row on the block alone at
+the three corners. The whole column and the row are simulated from these
+extracted blocks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size (um)
+     - Matching
+     - Own row, extracted, tt / ss_cold / ff_hot
+   * - core
+     - 182.8 x 151.7
+     - memories in mirrored pairs, common-centroid load pair
+     - core_full_scale 16.9 / 16.9 / 16.7 mV (12 to 21)
+   * - bias
+     - 100.0 x 67.4
+     - 16-unit reference array common-centroid with the units that copy it,
+       dummies at the array's ends, PMOS mirror pairs side by side
+     - bias_ramp_sink 6.02 / 6.54 / 5.39 nA (4.0 to 8.2)
+   * - comparator
+     - 76.0 x 74.9
+     - the two input pairs as one common-centroid quad of split devices with
+       dummies, tail units interleaved about the diode, mirror between dummies
+     - comparator_rise_delay 2.48 / 3.07 / 2.05 us (1.5 to 3.9)
+   * - ramp
+     - 168.0 x 34.0
+     - source and copy units interdigitated in one row, reference and sink
+       units common-centroid in another, dummies at both ends, ramp and vref
+       between vss lines
+     - ramp_fall 0.990 / 1.001 / 0.989 LSB (0.9 to 1.1)
+   * - ramp_row
+     - 264.4 x 44.0
+     - as ramp, with two source, two copy, four reference and four sink units
+     - ramp_row_fall 0.986 / 0.999 / 0.992 LSB (0.9 to 1.1)
+   * - drivers
+     - 19.7 x 5.7
+     - kit buf_1 and inv_1 cells in one row between tap cells
+     - drivers_column_edge 0.49 / 0.67 / 0.45 ns (at most 0.9)
+   * - drivers_row
+     - 31.2 x 5.7
+     - kit buf_4 and inv_4 cells on the memory lines
+     - drivers_row_edge 0.58 / 0.71 / 0.55 ns (at most 0.9)
+
+The comparator's rise delay is set by the capacitance on its first stage,
+which swings on a 20 nA mirror. The drawn stage1 carries 14.5 fF of wiring,
+and the delay is about three times the schematic's (0.84, 1.29 and 0.55 us).
+The calibration removes the delay, and the count window holds it. The
+ramp's drawn LSB is 4 to 5% below its schematic's, because Magic counts
+metal4 over metal3 across the MIM capacitor on top of the capacitor itself.
+
+The column macro
+~~~~~~~~~~~~~~~~
+
+``layout/column.tcl`` places the drawn blocks into the ``column`` macro
+(198.8 by 265.9 um): the ramp and the drivers along the bottom edge, the
+comparator and the bias above them, and the core on top. Its pins are on
+metal at the edges: the operand inputs at the top, the controls and cmp at
+the bottom, iref, vcm_a and vcm_w on the right, and vss and vdd as metal4
+rails over the whole left and right edges. ``make layout`` also writes its
+LEF view, ``build/layout/column.lef``, with Magic, and
+``macros/column.v`` is its blackbox for a chip's netlist, with vdd and vss
+under ``USE_POWER_PINS``. ``signoff run signoff/column.toml`` checks DRC,
+LVS, extraction and the LEF view, and the column's span and kernels on the
+extracted macro alone.
+
+ROW4_MACRO_SECTION
 
 Plots
 -----
@@ -767,7 +853,7 @@ Plots
 .. figure:: image.png
 
    Image run at tt: input, numpy's steered gradient after the correction, and
-   the column model's codes.
+   the row model's codes, four partial sums a frame.
 
 .. figure:: core_layout.png
 

@@ -10,8 +10,22 @@ if {[info exists env(BLOCKS)] && $env(BLOCKS) != ""} {
 } else {
     set blocks {core}
 }
+# A macro's script sets many globals of its own, so they are dropped once it
+# is drawn, to keep the next macro's names clear
+proc forget_globals {kept} {
+    foreach name [info globals] {
+        if {[lsearch -exact $kept $name] < 0} {
+            uplevel #0 [list unset -nocomplain $name]
+        }
+    }
+}
+set macros {column row4}
 foreach block $blocks {
+    set kept [concat [info globals] kept]
     source [file join $here $block.tcl]
+    if {[lsearch -exact $macros $block] >= 0} {
+        forget_globals $kept
+    }
 }
 
 # Drop the scratch cell that held the generator's first copies

@@ -1,7 +1,7 @@
 # Layout of the drawn blocks
 
 LAYOUT_DIR := build/layout
-LAYOUT_BLOCKS := core bias comparator ramp ramp_row drivers drivers_row column
+LAYOUT_BLOCKS := core bias comparator ramp ramp_row drivers drivers_row column row4
 LAYOUT_SCRIPTS := $(wildcard layout/*.tcl)
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
@@ -21,10 +21,13 @@ $(LAYOUT_DIR)/layout.done: $(LAYOUT_SCRIPTS)
 	for block in $(LAYOUT_BLOCKS); do test -s $(LAYOUT_DIR)/$$block.gds || exit 1; done
 	touch $@
 
-layout-png: doc/core_layout.png doc/column_layout.png
+layout-png: doc/core_layout.png doc/column_layout.png doc/row4_layout.png
 
 doc/core_layout.png: $(LAYOUT_DIR)/layout.done layout/core_png.py
 	$(PYTHON_EXE) layout/core_png.py $(LAYOUT_DIR)/core.gds $@
 
 doc/column_layout.png: $(LAYOUT_DIR)/layout.done layout/core_png.py
 	$(PYTHON_EXE) layout/core_png.py $(LAYOUT_DIR)/column.gds $@ 1200
+
+doc/row4_layout.png: $(LAYOUT_DIR)/layout.done layout/core_png.py
+	$(PYTHON_EXE) layout/core_png.py $(LAYOUT_DIR)/row4.gds $@

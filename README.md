@@ -46,34 +46,38 @@ blocks only through kit standard cells.
 ## Results of the column
 
 All figures come from one run of `signoff run signoff/akasha_column.toml`
-(2026-12-22, this tree, SIGNOFF PASS) at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.71 V,
-0 C, high R and C) and ff_hot (ff, 1.89 V, 70 C, low R and C). The core
-(memories, multipliers and loads) is simulated from its extracted layout in
-every bench that holds it. Bias, ramp, comparator and drivers are schematic,
-because they are not drawn. Mismatch rows use fixed seeds.
+(2026-12-22, this tree, SIGNOFF OPEN on one listed item) at the corners tt
+(1.8 V, 27 C), ss_cold (ss, 1.71 V, 0 C, high R and C) and ff_hot (ff,
+1.89 V, 70 C, low R and C). Every block (core, bias, ramp, comparator and
+drivers) is simulated from its extracted layout, joined by the schematic
+`cells/column.spice` without wire loads between the blocks. The drawn
+column macro, with those wires, is checked by `signoff/column.toml` below.
+The sign-off table marks a column run "on the schematic" only because its
+bench buffers rst_n through a kit cell that has no layout. Mismatch rows use
+fixed seeds.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| Span between full-scale conversions (function_typical) | 22 to 28 codes at tt | 24 | | | extracted core |
-| Span between full-scale conversions (function_corners) | 18 to 30 codes | 24 | 25 | 23 | extracted core |
-| Span with mismatch, 5 samples (function_mismatch) | 18 to 30 codes | | 25 to 26 | | extracted core |
-| Worst kernel error (kernels_typical) | 1.5 LSB at tt | 0.80 | | | extracted core |
-| Worst kernel error (kernels_corners) | 2.5 LSB | 0.80 | 0.53 | 0.33 | extracted core |
-| Worst kernel error with mismatch, 5 samples (kernels_mismatch) | 2.5 LSB | | 0.41 to 1.05 | | extracted core |
-| Output offset sigma, 30 samples (offset_sigma) | 3 LSB | 1.76 | | | extracted core |
-| Output offset sigma, stretch (missed) | 1.5 LSB | 1.76 | | | extracted core |
-| Largest two-tone spur (intermod) | -25 dBc | -39.9 | -38.9 | -41.2 | schematic, extracted summing-line loads |
-| Droop over 100 us at 70 C (droop) | 2 mV | 0.010 | 0.004 | 0.042 | schematic, extracted read-node loads |
-| Analog power at 10,000 results/s (analog_power) | 4 uW | 1.25 | | | extracted core |
-| Overflow 10% past negative full scale (overrange_negative, own row) | 0 | 0 | 0 | 0 | extracted core |
-| Ramp fall per down period (ramp_fall, own row) | 0.9 to 1.1 LSB | 0.992 | 0.999 | 0.993 | schematic |
-| Sigma of the ramp fall, 30 samples (ramp_fall_mismatch, own row) | 0.03 LSB | 0.024 | | | schematic |
-| LSB spread, 30 samples (ramp_lsb_mismatch, own row) | 0.03 | 0.017 | | | schematic |
+| Span between full-scale conversions (function_typical) | 22 to 28 codes at tt | 25 | | | extracted blocks |
+| Span between full-scale conversions (function_corners) | 18 to 30 codes | 25 | 26 | 24 | extracted blocks |
+| Span with mismatch, 5 samples (function_mismatch) | 18 to 30 codes | | 26 | | extracted blocks |
+| Worst kernel error (kernels_typical) | 1.5 LSB at tt | 0.95 | | | extracted blocks |
+| Worst kernel error (kernels_corners) | 2.5 LSB | 0.95 | 0.48 | 0.41 | extracted blocks |
+| Worst kernel error with mismatch, 5 samples (kernels_mismatch) | 2.5 LSB | | 0.55 to 0.95 | | extracted blocks |
+| Output offset sigma, 30 samples (offset_sigma) | 3 LSB | 2.36 | | | extracted blocks |
+| Output offset sigma, stretch (missed) | 1.5 LSB | 2.36 | | | extracted blocks |
+| Largest two-tone spur (intermod) | -25 dBc | -39.9 | -38.9 | -41.2 | schematic multiplier, extracted summing-line loads |
+| Droop over 100 us at 70 C (droop) | 2 mV | 0.009 | 0.004 | 0.041 | schematic memory, extracted read-node loads |
+| Analog power at 10,000 results/s (analog_power) | 4 uW | 1.29 | | | extracted blocks |
+| Overflow 10% past negative full scale (overrange_negative, own row) | 0 | 0 | 0 | 0 | extracted blocks |
+| Ramp fall per down period (ramp_fall, own row) | 0.9 to 1.1 LSB | 0.997 | 0.999 | 0.993 | extracted blocks |
+| Sigma of the ramp fall, 30 samples (ramp_fall_mismatch, own row) | 0.03 LSB | 0.024 | | | extracted blocks |
+| LSB spread, 30 samples (ramp_lsb_mismatch, own row) | 0.03 | 0.017 | | | extracted blocks |
 | Logic power of the routed control, N = 1 (logic_power) | 4 uW | 1.97 | | | routed netlist, gate-level activity |
-| Analog plus logic power (power goal) | 4 uW | 3.22 | | | extracted core and routed netlist |
-| Model against transistors on the kernels (model_agreement) | 1 LSB | 0.64 | 1.0 | 0 | model and extracted core |
-| Integral nonlinearity, stretch (model_inl) | 0.75 LSB | 0.19 | 0.21 | 0.29 | model |
-| Span of the fitted model (model_span, own row) | 18 to 30 codes | 23 | 25 | 23 | model |
+| Analog plus logic power (power goal) | 4 uW | 3.27 | | | extracted blocks and routed netlist |
+| Model against transistors on the kernels (model_agreement, missed at tt) | 1 LSB | 1.5 | 1.0 | 0 | model and extracted blocks |
+| Integral nonlinearity, stretch (model_inl) | 0.75 LSB | 0.44 | 0.37 | 0.61 | model |
+| Span of the fitted model (model_span, own row) | 18 to 30 codes | 25 | 27 | 25 | model |
 | Failures of the logic testbench (logic_bench) | 0 | 0 | | | RTL and model |
 | Unknown outputs after reset in Icarus (logic_reset) | 0 | 0 | | | RTL |
 | Routing and DRC violations (flow_violations) | 0 | 0 | | | routed netlist |
@@ -81,37 +85,36 @@ because they are not drawn. Mismatch rows use fixed seeds.
 | Worst hold slack, slow and fast with 5% derate (hold_slack) | 0 ns | 0.060 | | | routed netlist |
 
 The hold slack is that of the removal check on the synchronised reset at the
-fast corner. `signoff run signoff/core.toml` checks the drawn core on its own:
-zero DRC errors in KLayout's deck and Magic's full rules, an LVS match, and
-its full scale (core_full_scale, 12 to 21 mV) of 16.8, 16.9 and 16.7 mV at tt,
-ss_cold and ff_hot on the extracted netlist.
+fast corner.
 
 Codes of the conversions in the same run, after the calibration frame:
 
 | Conversion | Sum | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| calibration (trim) | 0 | -2 | -1 | -2 |
+| calibration (trim) | 0 | 0 | 2 | -1 |
 | zero | 0 | 0 | 0 | 0 |
-| full scale | 4 | 12 | 13 | 11 |
-| negative full scale | -4 | -12 | -12 | -12 |
-| Sobel partial | -1.7 | -5 | -5 | -5 |
+| full scale | 4 | 13 | 13 | 12 |
+| negative full scale | -4 | -12 | -13 | -12 |
+| Sobel partial | -1.7 | -5 | -6 | -5 |
 | Laplacian partial | 1.4 | 5 | 5 | 4 |
-| steered to 30 degrees | 1.862 | 6 | 6 | 5 |
+| steered to 30 degrees | 1.862 | 7 | 6 | 6 |
 | overrange | -4.4 | -13 | -14 | -13 |
 
-In the 5 mismatch samples at ss_cold the calibration codes are -2, 2, -2, -4
+In the 5 mismatch samples at ss_cold the calibration codes are 2, -2, -1, 2
 and 3, and the zero conversion reads 0 in every one of them.
 
 Kernel errors are taken after the specification's two-point correction, from
 the zero and positive full-scale conversions of the same run. The model is
 fitted at each corner from block decks of the same netlists, and the flow
-times its routed netlist at its own slow and fast Liberty corners. The
-differential-difference comparator's second pair raised the offset sigma from
-1.22 to 1.76 LSB, so the offset's stretch row, met before, is now missed (see
-doc/design_notes.rst). What is not met yet is listed in `signoff/pending`,
-which CI prints. Runs at the crossings of the ranges and the power-up run are
-made with `make crossings` and `make powerup`, outside CI, and recorded in
-`doc/crossing_runs.rst`.
+times its routed netlist at its own slow and fast Liberty corners. With the
+converter drawn, the comparator's rise delay in the column is about 3.7 us,
+and the offset sigma rose from 1.76 to 2.36 LSB, which meets its row and
+misses the stretch row (not investigated further). The model reads one code apart from the transistors
+on each kernel at tt, so model_agreement is missed there and listed in
+`signoff/pending` (see doc/design_notes.rst). What is not met yet is listed
+in `signoff/pending`, which CI prints. Runs at the crossings of the ranges
+and the power-up run are made with `make crossings` and `make powerup`,
+outside CI, and recorded in `doc/crossing_runs.rst`.
 
 ![Core layout](doc/core_layout.png)
 
