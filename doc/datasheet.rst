@@ -823,7 +823,60 @@ under ``USE_POWER_PINS``. ``signoff run signoff/column.toml`` checks DRC,
 LVS, extraction and the LEF view, and the column's span and kernels on the
 extracted macro alone.
 
-ROW4_MACRO_SECTION
+The row macro
+~~~~~~~~~~~~~
+
+``layout/row4.tcl`` places four cores side by side (795.2 by 327.0 um), each
+comparator under its own core with columns 0 and 1 mirrored, and the bias,
+``ramp_row`` and ``drivers_row`` along the bottom. The gaps between the
+cores bridge only the shared lines, never outp or outn. ramp and vref rise
+at the row's centre on metal3, each with a vss line on both sides, and join
+the comparators' shared lines there, so the row is symmetric about its
+centre. The control lines run in a channel over the drivers to both ends,
+away from ramp and vref. The operand inputs of every column are at the top
+edge, the controls and cmp_0 to cmp_3 at the bottom, iref, vcm_a and vcm_w
+on the right, and vss and vdd as 3 um metal3 rails over both side edges.
+``make layout`` writes its LEF view, ``build/layout/row4.lef``, and
+``macros/row4.v`` is its blackbox. ``signoff run signoff/row4.toml`` checks
+DRC, LVS (873 devices), extraction and the LEF view, and the row's crosstalk
+on the extracted macro alone with the row bench.
+
+The macros' own rows, from ``signoff run signoff/column.toml`` and
+``signoff run signoff/row4.toml`` (2026-12-22, both SIGNOFF PASS), on the
+extracted macros with their drawn wires:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - column_span (column macro)
+     - 18 to 30 codes
+     - 25
+     - 27
+     - 24
+   * - column_kernels (column macro)
+     - 2.5 LSB
+     - 0.95
+     - 0.48
+     - 0.41
+   * - row crosstalk (row macro)
+     - 0.25 LSB
+     - 0.097
+     - 0.132
+     - 0.062
+
+In the same row macro runs every column's span is 26 or 27 codes, the worst
+kernel error 0.95, 0.55 and 0.90 LSB, and the analog power 0.93, 0.75 and
+1.35 uW a column. The drawn row's crosstalk is about 0.07 LSB above its
+schematic's at tt (0.015 LSB), and its path has not been found: the cmp
+outputs couple to no shared line, column 0's nets couple to the other
+columns by 7 aF, and moving the couplings of iramp, vbn and iref to vss
+leaves it.
+
 
 Plots
 -----
