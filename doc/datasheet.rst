@@ -672,8 +672,9 @@ The real-number model
 
 ``model/row_analog.sv`` is a real-number SystemVerilog model of a row of N
 columns on one ramp, and ``model/column_analog.sv`` is the column as a row
-of one. ``model/row_model_tb.sv`` and ``model/column_model_tb.sv`` run them
-with the conversion control ``rtl/row_ctrl.sv`` itself. Each multiplier is
+of one for the logic testbenches. ``model/row_model_tb.sv`` runs a row of
+any N, the column as N = 1, with the conversion control ``rtl/row_ctrl.sv``
+itself. Each multiplier is
 I_tail tanh(alpha (v_a - o_a)) tanh(beta (v_w - o_w)), the loads are
 n U_T ln of their currents, each read node is the stored operand times the
 memory's read gain plus its pedestal, with a droop while it is read. The

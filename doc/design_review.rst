@@ -7,10 +7,13 @@ the specification found two more cases (S1 and S2), which were checked here by
 simulation. The first cut was then run with mismatch, and the amended plan
 (zero calibration and matching) was read once more, which gave R12 to R16.
 The plan for a row of columns on one ramp was read against the circuit and
-the logic, which gave R17 to R24. Each row gives the failing case, its severity, the fix as built
+the logic, which gave R17 to R24. Drawing the converter, the bias and the
+drivers and assembling the column and the row as macros gave R25 to R31.
+Each row gives the failing case, its severity, the fix as built
 (or the reason for none) and the test or run that covers it. "Column bench"
 means ``signoff run signoff/akasha_column.toml``, which runs
-``benches/column.sp`` at tt, ss_cold and ff_hot on the schematic.
+``benches/column.sp`` at tt, ss_cold and ff_hot, on the schematic until a
+block was drawn and on its extracted layout after.
 
 .. list-table::
    :header-rows: 1
@@ -256,3 +259,80 @@ means ``signoff run signoff/akasha_column.toml``, which runs
      - minor
      - ``.ci/run`` installs matplotlib, and the test has no skip condition.
      - pytest in ``.ci/run``, with no skipped case.
+   * - R25
+     - The ramp's units, the comparator's pairs and the bias's reference
+       array carried the column's matching, but were simulated from their
+       schematics with estimated wire loads, so the column had never been
+       checked as a macro that a chip could place.
+     - serious
+     - Every analog block is drawn with its matching (common-centroid quad
+       and interleaved tails in the comparator, matched unit rows with
+       dummies in the ramp, a common-centroid reference array in the bias,
+       kit cells in the drivers), and the column and the row are assembled
+       as macros with LEF views. The wire-load estimates between blocks left
+       the column's and the row's schematics, because the macros hold the
+       drawn wires.
+     - ``signoff run`` on signoff/bias.toml, comparator.toml, ramp.toml,
+       drivers.toml, column.toml and row4.toml (DRC, LVS, extraction, each
+       block's own row, the macros' LEF check and their rows on the
+       extracted macro); the column and row configurations simulate every
+       block from its layout.
+   * - R26
+     - Magic's ``writeall force`` writes every cell back to the file it was
+       read from, so a kit cell placed with ``getcell`` from the kit was
+       written into the PDK as root.
+     - serious
+     - Kit cells are read from copies in the build folder (``kit_cell`` in
+       layout/common.tcl), and layout/build.tcl stops before writing if any
+       cell was read from the kit. The five kit cells that had been written
+       match the kit's GDS in every drawing layer, and their file times were
+       set back to the kit's.
+     - ``make layout`` (the check in layout/build.tcl); an XOR of the five
+       cells against the kit's GDS in KLayout, run by hand.
+   * - R27
+     - ``make signoff`` ran every configuration with every core, so up to 24
+       simulations shared 8 cores, and in one CI run a row bench passed its
+       30-minute time-out, which failed every row of signoff/row.toml.
+     - serious
+     - The long configurations run side by side with four cores each and
+       the short ones in turn on one more. The row bench's time-out is 60
+       minutes.
+     - ``.ci/run`` on a clean clone.
+   * - R28
+     - The drawn comparator's first stage carries 14.5 fF of wiring, and its
+       rise delay is about three times the schematic's.
+     - moderate
+     - Kept. The calibration removes the delay and the count window holds
+       it. No single drawing slip moves it past its block row.
+     - comparator_rise_delay in signoff/comparator.toml; the column's and
+       the row's rows on the drawn converter.
+   * - R29
+     - The model's ramp deck began from a settled vref, while the column's
+       and the row's resets dump a ramp about 35 mV high into vref, so the
+       model misplaced the zero conversion against the calibration.
+     - moderate
+     - The ramp decks run a whole frame first and fit the second. The
+       column's model still reads one code apart on each kernel at tt,
+       because its zero falls 0.12 period from the transistors'.
+     - model_agreement in signoff/akasha_column.toml (missed at tt, listed
+       in signoff/pending); row_model_agreement in signoff/row.toml.
+   * - R30
+     - A row of four blackboxed macros needs pins on the edges, rails that a
+       chip can strap, and a netlist view with its supply pins.
+     - minor
+     - Pins on metal at the macros' edges, vdd and vss rails along both side
+       edges, LEF views written by Magic, and Verilog blackboxes with vdd and
+       vss under USE_POWER_PINS in macros/.
+     - lef check of signoff/column.toml and signoff/row4.toml;
+       tests/test_macros.py (blackbox ports against the SPICE ports).
+   * - R31
+     - A layout slip that LVS passes and only an extracted row catches was
+       to be planted in a converter block.
+     - minor
+     - None planted: eight single slips in the comparator each passed LVS
+       and met its delay row, and a dummy left out moves no nominal figure.
+       The planted layout slip, the mirror's stage1 tap on the wrong strip,
+       is caught by LVS.
+     - comparator_mirror_tap_on_source in signoff/comparator.toml; the
+       design note "Layout slips that only the extracted simulation could
+       catch"; listed in signoff/pending.

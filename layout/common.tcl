@@ -156,3 +156,24 @@ proc kit_cell {name} {
     }
     return $name
 }
+
+# Draw a tap ring, p on vss or n on a well, with metal1 over all four sides
+# and contacts every micron from first in, stopping short of each end
+proc tap_ring {kind x1 y1 x2 y2 first short} {
+    tap $kind [expr {$x1 - 0.17}] [expr {$y1 - 0.17}] [expr {$x1 + 0.17}] [expr {$y2 + 0.17}]
+    tap $kind [expr {$x2 - 0.17}] [expr {$y1 - 0.17}] [expr {$x2 + 0.17}] [expr {$y2 + 0.17}]
+    tap $kind [expr {$x1 - 0.17}] [expr {$y1 - 0.17}] [expr {$x2 + 0.17}] [expr {$y1 + 0.17}]
+    tap $kind [expr {$x1 - 0.17}] [expr {$y2 - 0.17}] [expr {$x2 + 0.17}] [expr {$y2 + 0.17}]
+    wire m1 0.3 $x1 [expr {$y1 - 0.15}] $x1 [expr {$y2 + 0.15}]
+    wire m1 0.3 $x2 [expr {$y1 - 0.15}] $x2 [expr {$y2 + 0.15}]
+    wire m1 0.3 $x1 $y1 $x2 $y1
+    wire m1 0.3 $x1 $y2 $x2 $y2
+    for {set y [expr {$y1 + $first}]} {$y < $y2 - $short} {set y [expr {$y + 1.0}]} {
+        mcon $x1 $y
+        mcon $x2 $y
+    }
+    for {set x [expr {$x1 + $first}]} {$x < $x2 - $short} {set x [expr {$x + 1.0}]} {
+        mcon $x $y1
+        mcon $x $y2
+    }
+}

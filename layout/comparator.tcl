@@ -59,22 +59,7 @@ proc comparator_stack {x y} {
 
 # Draw a tap ring with metal1 over it and contacts every micron
 proc comparator_ring {kind x1 y1 x2 y2} {
-    tap $kind [expr {$x1 - 0.17}] [expr {$y1 - 0.17}] [expr {$x1 + 0.17}] [expr {$y2 + 0.17}]
-    tap $kind [expr {$x2 - 0.17}] [expr {$y1 - 0.17}] [expr {$x2 + 0.17}] [expr {$y2 + 0.17}]
-    tap $kind [expr {$x1 - 0.17}] [expr {$y1 - 0.17}] [expr {$x2 + 0.17}] [expr {$y1 + 0.17}]
-    tap $kind [expr {$x1 - 0.17}] [expr {$y2 - 0.17}] [expr {$x2 + 0.17}] [expr {$y2 + 0.17}]
-    wire m1 0.3 $x1 [expr {$y1 - 0.15}] $x1 [expr {$y2 + 0.15}]
-    wire m1 0.3 $x2 [expr {$y1 - 0.15}] $x2 [expr {$y2 + 0.15}]
-    wire m1 0.3 $x1 $y1 $x2 $y1
-    wire m1 0.3 $x1 $y2 $x2 $y2
-    for {set y [expr {$y1 + 0.6}]} {$y < $y2 - 0.4} {set y [expr {$y + 1.0}]} {
-        mcon $x1 $y
-        mcon $x2 $y
-    }
-    for {set x [expr {$x1 + 0.6}]} {$x < $x2 - 0.4} {set x [expr {$x + 1.0}]} {
-        mcon $x $y1
-        mcon $x $y2
-    }
+    tap_ring $kind $x1 $y1 $x2 $y2 0.6 0.4
 }
 
 # Place a kit standard cell by its origin, upside down if asked

@@ -145,21 +145,6 @@ def test_integral_nonlinearity_known_bow():
     assert model.integral_nonlinearity(totals, 3 * totals + 1.0) == pytest.approx(0.0, abs=1e-12)
 
 
-def test_model_results_must_be_whole(tmp_path):
-    path = tmp_path / "results.txt"
-    path.write_text("calibration -2 0 -2\nresult 0 0 0 0.1\nresult 1 11 0 11.4\n")
-    run = modelrun.read_results(path, 2)
-    assert run.trim == -2 and [item.code for item in run.results] == [0, 11]
-    with pytest.raises(modelrun.ModelError):
-        modelrun.read_results(path, 3)
-    path.write_text("calibration -2 0 -2\nresult 1 11 0 11.4\n")
-    with pytest.raises(modelrun.ModelError):
-        modelrun.read_results(path, 1)
-    path.write_text("result 0 0 0 0.1\n")
-    with pytest.raises(modelrun.ModelError):
-        modelrun.read_results(path, 1)
-
-
 def test_model_at_its_typical_fit(tmp_path):
     # the model's own typical parameters give the transistor column's tt codes
     image = modelrun.build(tmp_path)
@@ -190,16 +175,6 @@ def test_row_results_must_be_whole(tmp_path):
     path.write_text("\n".join(lines[:2] + lines[3:]) + "\n")
     with pytest.raises(modelrun.ModelError):
         modelrun.read_row_results(path, 2, 2)
-
-
-def test_row_of_one_is_the_column(tmp_path):
-    # the column model is the row model with one column, so both runs agree
-    conversions = model.kernel_conversions()
-    column = modelrun.run(modelrun.build(tmp_path), {}, conversions, tmp_path, "column")
-    image = modelrun.build_row(tmp_path, 1)
-    row = modelrun.run_row(image, {}, [[entry] for entry in conversions], tmp_path, "row", 1)
-    assert row.calibrations[0] == (column.calibration, column.calibration_overflow, column.trim)
-    assert [frame[0].code for frame in row.frames] == [result.code for result in column.results]
 
 
 def test_row_model_keeps_its_columns_apart(tmp_path):

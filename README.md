@@ -116,12 +116,52 @@ in `signoff/pending`, which CI prints. Runs at the crossings of the ranges
 and the power-up run are made with `make crossings` and `make powerup`,
 outside CI, and recorded in `doc/crossing_runs.rst`.
 
-![Core layout](doc/core_layout.png)
+## Layout
 
-The drawn core (182.8 by 151.7 um), made by `make layout-png` with KLayout from
-the GDS that `make layout` writes. The memories sit in mirrored pairs above
-their multipliers, and the common-centroid load pair sits below, on the
-core's axis of symmetry.
+Every analog block is drawn by its own Magic script in `layout/` from the
+PDK's device generators and kit cells, and `make layout` builds them all in
+one Magic session into `build/layout`, with the column and row macros and
+their LEF views. Each block's own configuration checks DRC (KLayout's deck
+and Magic's full rules), LVS and extraction, and one row on the block alone
+at the three corners, from `signoff run signoff/BLOCK.toml` (2026-12-22,
+this tree, SIGNOFF PASS on each). Figures are from the extracted layouts.
+
+| Block | Size (um) | Own row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| core | 182.8 x 151.7 | core_full_scale | 12 to 21 mV | 16.9 | 16.9 | 16.7 |
+| bias | 100.0 x 67.4 | bias_ramp_sink | 4.0 to 8.2 nA | 6.02 | 6.54 | 5.39 |
+| comparator | 76.0 x 74.9 | comparator_rise_delay | 1.5 to 3.9 us | 2.48 | 3.07 | 2.05 |
+| ramp | 168.0 x 34.0 | ramp_fall | 0.9 to 1.1 LSB | 0.990 | 1.001 | 0.989 |
+| ramp_row | 264.4 x 44.0 | ramp_row_fall | 0.9 to 1.1 LSB | 0.986 | 0.999 | 0.992 |
+| drivers | 19.7 x 5.7 | drivers_column_edge | 0.9 ns | 0.49 | 0.67 | 0.45 |
+| drivers_row | 31.2 x 5.7 | drivers_row_edge | 0.9 ns | 0.58 | 0.71 | 0.55 |
+| column macro | 198.8 x 265.9 | column_span, column_kernels | 18 to 30 codes, 2.5 LSB | 25, 0.95 | 27, 0.48 | 24, 0.41 |
+| row4 macro | 795.2 x 327.0 | row crosstalk | 0.25 LSB | 0.097 | 0.132 | 0.062 |
+
+The comparator's two input pairs form one common-centroid quad of split
+devices with dummies, and its tail units are interleaved about the diode.
+The ramp's source and copy units and its reference and sink units sit in
+two matched rows with dummies, with ramp and vref run between vss lines. The
+bias's 16-unit reference array is common-centroid with the units that copy
+it. The drawn comparator's rise delay is about three times its schematic's,
+because its first stage carries 14.5 fF of wiring, and the calibration
+removes it. The macros' pins are on metal at their edges, with vdd and vss
+as rails along both side edges. `build/layout/column.lef` and
+`build/layout/row4.lef` are written by Magic, and `macros/column.v` and
+`macros/row4.v` are blackboxes with vdd and vss under `USE_POWER_PINS`.
+
+![Column macro](doc/column_layout.png)
+
+The column macro (198.8 by 265.9 um), made by `make layout-png` with KLayout
+from the GDS that `make layout` writes: the core on top, the comparator and
+the bias under it, and the ramp and the drivers along the bottom edge.
+
+![Row macro](doc/row4_layout.png)
+
+The row macro (795.2 by 327.0 um), made by `make layout-png`: four cores
+side by side, each comparator under its own core, and the bias, the row's
+ramp and its drivers along the bottom, with ramp and vref rising at the
+centre.
 
 ## Row of four columns
 
