@@ -71,12 +71,14 @@ image: layout
 noise: layout
 	signoff sim signoff/crossings/datasheet.toml noise --corner tt,ss_cold,ff_hot
 
-# Make the datasheet's plots in doc/ from their own runs, outside CI
+# Make the datasheet's plots in doc/ from their own runs, outside CI.
+# model_agreement is missed at tt and listed in signoff/pending, so make goes
+# on past the model run's exit and the plot reads its records.
 plots: cosim layout layout-png
 	signoff sim signoff/akasha_column.toml intermod --corner tt
 	signoff sim signoff/akasha_column.toml droop --corner tt,ss_cold,ff_hot --at temp=70
 	signoff sim signoff/akasha_column.toml column --corner tt,ss_cold,ff_hot
-	signoff sim signoff/akasha_column.toml model --corner tt
+	-signoff sim signoff/akasha_column.toml model --corner tt
 	signoff sim signoff/crossings/row_datasheet.toml image --corner tt
 	python3 -m akasha.plots spectrum droop kernels transfer image
 

@@ -3,17 +3,16 @@ Crossing runs
 
 The column, intermod and droop benches were run once outside CI at the
 crossings that the specification's ranges allow, with the two commands of
-``make crossings`` on 2026-12-22, on the converter with the
-differential-difference comparator, the ramp reset to vref and the row
-control, with the core extracted. Slow and cold is the ss_cold corner of
-every CI run. Fast and hot at low supply is ff_hot with vdd set to 1.71 V.
-Passives against transistors are two corners of
-``signoff/crossings/crossings.toml``: ss transistors at 1.71 V and 0 C with
-low resistors and capacitors (ss_cold_caplow), and ff transistors at 1.89 V
-and 70 C with high resistors and capacitors (ff_hot_caphigh). The droop bench
-runs at 70 C at every corner. The column bench also ran its 5 mismatch
-samples at each crossing. The offset bench was not run at the crossings,
-because its row is a mismatch statistic at tt.
+``make crossings`` on 2026-12-22, on the drawn converter: every block (core,
+bias, ramp, comparator and drivers) simulated from its extracted layout.
+Slow and cold is the ss_cold corner of every CI run. Fast and hot at low
+supply is ff_hot with vdd set to 1.71 V. Passives against transistors are two
+corners of ``signoff/crossings/crossings.toml``: ss transistors at 1.71 V and
+0 C with low resistors and capacitors (ss_cold_caplow), and ff transistors
+at 1.89 V and 70 C with high resistors and capacitors (ff_hot_caphigh). The
+droop bench runs at 70 C at every corner. The column bench also ran its 5
+mismatch samples at each crossing. The offset bench was not run at the
+crossings, because its row is a mismatch statistic at tt.
 
 .. list-table::
    :header-rows: 1
@@ -23,52 +22,55 @@ because its row is a mismatch statistic at tt.
      - ss_cold_caplow
      - ff_hot_caphigh
    * - span_codes
-     - 24
-     - 20
-     - 29
+     - 25
+     - 22
+     - 31
    * - calibration code, then codes zero, full, negfull
-     - -2, then 0, 12, -12
-     - -1, then 0, 10, -10
-     - -3, then 0, 15, -14
+     - 0, then 0, 12, -13
+     - 2, then 0, 11, -11
+     - -1, then 0, 15, -16
    * - codes Sobel, Laplacian, steered, overrange
-     - -5, 4, 6, -12
-     - -4, 4, 5, -10
-     - -6, 5, 7, -16
+     - -6, 4, 6, -14
+     - -5, 4, 5, -11
+     - -7, 5, 7, -16 with overflow
    * - kernel_error_lsb
-     - 0.41
-     - 0.50
-     - 0.38
+     - 0.90
+     - 0.33
+     - 0.63
    * - span_codes over 5 mismatch samples
-     - 22 to 24
-     - 19 to 21
-     - 27 to 30
+     - 24 to 25
+     - 21
+     - 30 to 31
    * - kernel_error_lsb over 5 mismatch samples
-     - 0.88 to 1.53
-     - 0.50 to 1.34
-     - 0.38 to 1.25
+     - 0.41 to 1.53
+     - 0.33 to 0.88
+     - 0.38 to 1.02
    * - spur_dbc
-     - -41.1
+     - -41.2
      - -38.9
      - -41.2
    * - droop_mv at 70 C
-     - 0.060
+     - 0.057
      - 0.006
-     - 0.029
+     - 0.028
    * - analog_power_uw
-     - 1.29
+     - 1.38
      - 1.08
-     - 1.53
+     - 1.75
 
-Every conversion latched with the right sign and without overflow. The
-calibrated zero read 0 in every run and sample but one sample at
-ss_cold_caplow, where it read -1. Every row that is judged at these corners
-was met on matched devices and with mismatch. The rows held to tt alone
-(function_typical, kernels_typical) are printed at these corners too and are
-not judged there. The span follows the MIM corner, so ss_cold_caplow comes to
-19 to 21 codes, one to three above the 18 of function_corners, and
-ff_hot_caphigh to 27 to 30, where the positive full scale reads +15, the top
-code, at nominal devices. Both ends of function_corners are therefore met
-there with little room.
+Every conversion latched with the right sign, and the calibrated zero read 0
+in every run and sample. The span follows the MIM corner. At
+ff_hot_caphigh it is 31 codes on nominal devices and 30 to 31 with
+mismatch, one over the 30 of function_corners, and the overrange conversion
+(-4.4) overflows at -16, on nominal devices and in some samples. Neither
+row is judged at this crossing, which lies outside the specification's
+corners, but the span leaves no room there. The drawn ramp's LSB is 4 to 5%
+below its schematic's, partly because Magic counts metal4 over metal3 across
+the MIM capacitor on top of the capacitor itself, so the drawn span is
+larger than the schematic's 29. At ss_cold_caplow the span is 21 to 22
+codes, three or four above the 18 of function_corners. The rows held to tt
+alone (function_typical, kernels_typical) are printed at these corners too
+and are not judged there.
 
 Power-up with a power-on reset
 ------------------------------
@@ -179,5 +181,5 @@ that converter the worst kernel error with mismatch at the crossings was
 overflowed. In CI (``signoff run signoff/akasha_column.toml``)
 kernels_mismatch read 0.41 to 1.41 LSB at ss_cold, against 0.80 to 2.41
 before, and the extracted offset sigma was 1.22 LSB, against 1.29 before.
-The finding is closed, and on the present converter the crossings give at
+The finding is closed, and on the drawn converter the crossings give at
 most 1.53 LSB (the table at the top of this page).

@@ -217,11 +217,12 @@ Performance
 
 Every figure below comes from one run of ``signoff run
 signoff/akasha_column.toml`` on this tree (2026-12-22), unless its row names
-another run. "Extracted" means that the core was simulated from its extracted
-layout and bias, ramp, comparator and drivers from their schematics, which
-are not drawn. "Schematic" means a bench of schematic cells loaded with the
-core's extracted wire capacitances. Model figures come from the real-number
-model fitted at the same corner. Mismatch rows use fixed seeds.
+another run. "Extracted" means that every block (core, bias, ramp,
+comparator and drivers) was simulated from its extracted layout, joined by
+the column's schematic without wire loads between the blocks. "Schematic"
+means a bench of schematic cells loaded with the core's extracted wire
+capacitances. Model figures come from the real-number model fitted at the
+same corner. Mismatch rows use fixed seeds.
 
 .. list-table::
    :header-rows: 1
@@ -235,43 +236,43 @@ model fitted at the same corner. Mismatch rows use fixed seeds.
      - Source
    * - Span between the full-scale conversions, typical (function_typical)
      - 22 to 28 codes
-     - 24
+     - 25
      -
      -
      - extracted
    * - Span, every corner (function_corners)
      - 18 to 30 codes
-     - 24
      - 25
-     - 23
+     - 26
+     - 24
      - extracted
    * - Span with mismatch, 5 samples (function_mismatch)
      - 18 to 30 codes
      -
-     - 25 to 26
+     - 26
      -
      - extracted
    * - Worst kernel error, typical (kernels_typical)
      - 1.5 LSB
-     - 0.80
+     - 0.95
      -
      -
      - extracted
    * - Worst kernel error, every corner (kernels_corners)
      - 2.5 LSB
-     - 0.80
-     - 0.53
-     - 0.33
+     - 0.95
+     - 0.48
+     - 0.41
      - extracted
    * - Worst kernel error with mismatch, 5 samples (kernels_mismatch)
      - 2.5 LSB
      -
-     - 0.41 to 1.05
+     - 0.55 to 0.95
      -
      - extracted
    * - Output offset sigma, 30 samples (offset_sigma, and its stretch row)
      - 3 LSB (stretch 1.5 LSB)
-     - 1.76 (stretch missed)
+     - 2.36 (stretch missed)
      -
      -
      - extracted
@@ -283,13 +284,13 @@ model fitted at the same corner. Mismatch rows use fixed seeds.
      - schematic
    * - Droop over 100 us at 70 C (droop)
      - 2 mV
-     - 0.010
+     - 0.009
      - 0.004
-     - 0.042
+     - 0.041
      - schematic
    * - Analog power at 10,000 results per second (analog_power)
      - 4 uW
-     - 1.25
+     - 1.29
      -
      -
      - extracted
@@ -301,27 +302,27 @@ model fitted at the same corner. Mismatch rows use fixed seeds.
      - routed netlist
    * - Analog and logic power (power goal)
      - 4 uW
-     - 3.22
+     - 3.27
      -
      -
      - extracted and routed
-   * - Model against transistors on the kernels (model_agreement)
+   * - Model against transistors on the kernels (model_agreement, missed at tt)
      - 1 LSB
-     - 0.64
+     - 1.5
      - 1.0
      - 0
      - model and extracted
    * - Integral nonlinearity, stretch (model_inl)
      - 0.75 LSB
-     - 0.19
-     - 0.21
-     - 0.29
+     - 0.44
+     - 0.37
+     - 0.61
      - model
    * - Span of the fitted model (model_span, own row)
      - 18 to 30 codes
-     - 23
      - 25
-     - 23
+     - 27
+     - 25
      - model
    * - Failures of the logic testbench (logic_bench)
      - 0
@@ -361,25 +362,25 @@ model fitted at the same corner. Mismatch rows use fixed seeds.
      - extracted
    * - Ramp fall per down period (ramp_fall, own row)
      - 0.9 to 1.1 LSB
-     - 0.992
+     - 0.997
      - 0.999
      - 0.993
-     - schematic
+     - extracted
    * - Sigma of the ramp fall, 30 samples (ramp_fall_mismatch, own row)
      - 0.03 LSB
      - 0.024
      -
      -
-     - schematic
+     - extracted
    * - LSB spread, 30 samples (ramp_lsb_mismatch, own row)
      - 0.03
      - 0.017
      -
      -
-     - schematic
+     - extracted
    * - Full scale of the drawn core alone (core_full_scale, signoff/core.toml)
      - 12 to 21 mV
-     - 16.8
+     - 16.9
      - 16.9
      - 16.7
      - extracted
@@ -390,9 +391,12 @@ figure is the 10 ns bound on cmp into the first synchroniser register, and
 the hold figure is the removal check of the synchronised reset at the fast
 corner. The offset's stretch row (1.5 LSB), met by the column's earlier
 single-pair comparator, is missed since the second input pair was added (see
-doc/design_notes.rst). The drawn core also passes the
+doc/design_notes.rst), and the offset sigma rose from 1.76 to 2.36 LSB with
+the converter drawn. model_agreement is missed at tt and listed in
+signoff/pending (see "Open items"). Every drawn block also passes the
 KLayout and Magic design rules with no error and matches its schematic in
-LVS (``signoff run signoff/core.toml``).
+LVS (``signoff run signoff/core.toml`` and the other blocks' configurations,
+see "Layout").
 
 Codes of the column's conversions in the same run, after its calibration
 frame:
@@ -407,9 +411,9 @@ frame:
      - ff_hot
    * - calibration (trim)
      - 0
-     - -2
+     - 0
+     - 2
      - -1
-     - -2
    * - zero
      - 0
      - 0
@@ -417,18 +421,18 @@ frame:
      - 0
    * - full scale
      - 4
-     - 12
      - 13
-     - 11
+     - 13
+     - 12
    * - negative full scale
      - -4
      - -12
-     - -12
+     - -13
      - -12
    * - Sobel partial sum
      - -1.7
      - -5
-     - -5
+     - -6
      - -5
    * - Laplacian partial sum
      - 1.4
@@ -437,9 +441,9 @@ frame:
      - 4
    * - steered to 30 degrees
      - 1.862
+     - 7
      - 6
      - 6
-     - 5
    * - overrange
      - -4.4
      - -13
@@ -449,10 +453,11 @@ frame:
 Power
 -----
 
-Analog power is 1.25 uW at tt over five whole frames of the column bench,
+Analog power is 1.29 uW at tt over five whole frames of the column bench,
 the 100 nA reference included. The split by block comes from
 ``benches/power_split.sp`` (``signoff sim signoff/crossings/datasheet.toml
-power_split --corner tt``, extracted core, 2026-12-22), which runs one frame
+power_split --corner tt``, extracted core and schematic converter, 2026-12-22,
+before the converter was drawn), which runs one frame
 of the column's controls with every block on its own supply source. Its total
 is 1.21 uW, because it leaves out the writer's operand steps and the logic's
 bridges of the column bench.
@@ -477,7 +482,7 @@ bridges of the column bench.
    * - conversion control, routed, N = 1
      - 1.97
    * - total, analog from the column bench and logic from the flow
-     - 3.22
+     - 3.27
 
 The logic figure is the routed flow's report at the typical Liberty corner
 (tt, 25 C, 1.80 V), with the switching activity of the logic testbench
@@ -493,7 +498,8 @@ ngspice has no periodic noise analysis, and its devices make no noise in a
 transient run, so the noise of this clocked circuit is only an estimate. It
 comes from ``.noise`` of the extracted core with its read nodes following
 their inputs, and of the comparator biased at its trip point
-(``make noise`` on 2026-12-22, ``benches/noise.sp``), each integrated from 1 Hz to 100 MHz
+(``make noise`` on 2026-12-22, ``benches/noise.sp``, before the converter was
+drawn), each integrated from 1 Hz to 100 MHz
 and taken in LSB with 1 LSB = 1.244 mV. The core's band is set by the loads
 and the summing-line capacitance, which now includes the comparator's second
 input pair (about 0.5 MHz), and the comparator's is that of its first stage
@@ -597,14 +603,15 @@ cells.
      - output
      - high for one period in phase 95, for every column at once
 
-The row bench (``benches/row.sp``, ``make row``) runs the four extracted cores
-with ``row_ctrl`` through d_cosim. After the three waiting frames and the
-calibration frame, five frames rotate zero, both full scales and the kernels
-through the columns, so that every column has its own correction points.
-Column 0 holds zero in frames 1 and 2, while the other three sit at positive
-and then at negative full scale. These figures come from one run of
-``signoff run signoff/row.toml`` (2026-12-22, cores extracted, the other
-blocks schematic, mismatch samples at ss_cold with fixed seeds).
+The row bench (``benches/row.sp``, ``make row``) runs the four cores and
+the row's converter, each block from its extracted layout, with ``row_ctrl``
+through d_cosim. After the three waiting frames and the calibration frame,
+five frames rotate zero, both full scales and the kernels through the
+columns, so that every column has its own correction points. Column 0 holds
+zero in frames 1 and 2, while the other three sit at positive and then at
+negative full scale. These figures come from one run of ``signoff run
+signoff/row.toml`` (2026-12-22, every block extracted, mismatch samples at
+ss_cold with fixed seeds).
 
 .. list-table::
    :header-rows: 1
@@ -617,21 +624,21 @@ blocks schematic, mismatch samples at ss_cold with fixed seeds).
      - ss_cold, 3 samples
    * - span of every column
      - 18 to 30 codes
-     - 24 to 25
      - 26
-     - 24
-     - 24 to 27
+     - 27
+     - 25 to 26
+     - 25 to 29
    * - worst kernel error of any column
      - 1.5 LSB at tt, 2.5 LSB
-     - 0.80
+     - 0.95
      - 0.55
-     - 0.41
-     - 1.48
+     - 0.90
+     - 1.95
    * - largest calibrated zero code
      - 1 code
      - 0
-     - 0
-     - 0
+     - 1
+     - 1
      - 1
    * - conversions with overflow
      - 0
@@ -641,29 +648,30 @@ blocks schematic, mismatch samples at ss_cold with fixed seeds).
      - 0
    * - crosstalk
      - 0.25 LSB
-     - 0.019
-     - 0.0005
-     - 0.0019
-     - 0.005
+     - 0.100
+     - 0.116
+     - 0.062
+     - 0.110 to 0.151
    * - analog power a column
      -
-     - 0.88 uW
+     - 0.91 uW
      - 0.74 uW
-     - 1.12 uW
+     - 1.33 uW
      -
 
 Crosstalk is the move of column 0's comparator rise between frames 1 and 2,
 in clock periods, taken from the comparator's output waveform. Each
 comparator's first stage is clamped by a diode, so no pair device leaves
 saturation after a trip and the moving tails do not reach the shared ramp.
-The coupling proved far weaker than planned, and the row's crosstalk stays
-under 0.02 LSB with the clamps and without one of them (see the design
-notes).
+The coupling proved far weaker than planned: the schematic row reads under
+0.02 LSB, and the drawn row about 0.1 LSB at tt, from a path not yet found
+(see "The row macro"). The row without one clamp reads 0.059 LSB (see the
+design notes).
 
-Power a column at tt is 0.88 uW of analog power (the row bench's supply
+Power a column at tt is 0.91 uW of analog power (the row bench's supply
 power over five frames, divided by four) and 0.85 uW of logic (the routed
-``row_ctrl`` at N = 4, 3.38 uW, divided by four), 1.72 uW in all, against
-3.22 uW for a column on its own. ``row_ctrl`` at N = 4 routes with no
+``row_ctrl`` at N = 4, 3.38 uW, divided by four), 1.76 uW in all, against
+3.27 uW for a column on its own. ``row_ctrl`` at N = 4 routes with no
 violation and has 7.78 ns of setup and 0.063 ns of hold slack at its slow and
 fast corners.
 
@@ -913,23 +921,45 @@ Plots
 
    The drawn core (182.8 by 151.7 um), from ``make layout-png``.
 
+.. figure:: column_layout.png
+
+   The column macro (198.8 by 265.9 um), from ``make layout-png``.
+
+.. figure:: row4_layout.png
+
+   The row macro (795.2 by 327.0 um), from ``make layout-png``.
+
 Open items
 ----------
 
-Every row of the specification is met at the three corners, and
-``signoff run`` ends in SIGNOFF PASS on ``signoff/akasha_column.toml`` and
-``signoff/core.toml``. On ``signoff/row.toml`` every row is met, and the run
-ends in SIGNOFF OPEN on the one item in ``signoff/pending``: the planted fault
-that leaves one column's first-stage clamp out is not caught by the
-crosstalk row, because the coupling that the clamp removes is far below the
-row's limit. The runs at the crossings of the ranges and after power-up are
-recorded in doc/crossing_runs.rst. Keep in mind:
+Every block, the column macro and the row macro pass DRC, LVS and their
+own rows, and the macros pass the LEF check. ``signoff run`` ends in SIGNOFF
+OPEN on ``signoff/akasha_column.toml`` and ``signoff/row.toml``, each on
+items listed in ``signoff/pending``, which CI prints:
 
-* The offset sigma (1.76 LSB) meets its row and misses the stretch row of
+* model_agreement is missed at tt (1.5 LSB against 1 LSB) on the drawn
+  converter. The model's raw zero conversion falls 0.12 period from the
+  transistors', whose zero sits 0.09 period before a clock edge, so the two
+  calibrate one code apart and each kernel rounds one code apart. Two
+  attempts are recorded in doc/design_notes.rst.
+* The planted fault that leaves one column's first-stage clamp out is not
+  caught by the crosstalk row, because the coupling that the clamp removes
+  is far below the row's limit.
+* No layout slip was found that LVS passes and only an extracted row
+  catches, so none is planted (see doc/design_notes.rst).
+
+Keep in mind:
+
+* The offset sigma (2.36 LSB) meets its row and misses the stretch row of
   1.5 LSB.
-* The noise figures are estimates from ``.noise``, and leave out the ramp.
-* At ss transistors with low resistors and capacitors the span comes close to
-  the 18 of function_corners (see doc/crossing_runs.rst).
-* The model reads one code off the transistors in some conversions, and
-  model_agreement reads 1.0 LSB at ss_cold, at its limit (see the design
-  notes).
+* row_model_agreement meets its row at its limit (1.0 LSB).
+* The noise figures and the power split by block were made before the
+  converter was drawn, and the noise leaves out the ramp.
+* At ff transistors with high resistors and capacitors (ff_hot_caphigh, a
+  crossing outside the specification's corners) the span reads 31 codes, one
+  over the 30 of function_corners, and the overrange conversion overflows
+  (see doc/crossing_runs.rst).
+* The column macro is 198.8 um wide, 16 um wider than the core, because
+  about 22 lines pass beside the comparator and the bias.
+* The drawn row's crosstalk is about 0.07 LSB above its schematic's, from a
+  path not yet found.

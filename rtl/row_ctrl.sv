@@ -36,14 +36,14 @@ module row_ctrl #(
     localparam phase_t READ_LAST     = 7'd98;
     localparam phase_t RAMP_FIRST    = 7'd10;
     // The ramp falls 26 periods, 10 more than half a full scale. That covers
-    // a trim of -9 (3 sigma of offset and sink ratio together) plus 2 LSB of
-    // undershoot, because the comparator falls 1.5 to 1.7 us after the ramp
+    // a trim of -7 (3 sigma of the drawn column's offset) plus 3 LSB of
+    // undershoot, because the comparator falls 2.2 to 3.0 us after the ramp
     // passes below its trip point and a shorter low pulse is lost in the
     // synchroniser.
     localparam phase_t RAMP_LAST     = 7'd35;
-    // A zero sum makes cmp rise near phase 64: the ramp turns in phase 36,
+    // A zero sum makes cmp rise near phase 66: the ramp turns in phase 36,
     // rises 26 LSB plus the reset gates' step of about 1 LSB, and the
-    // comparator trips 2.4 to 2.6 us later. The window opens sixteen periods
+    // comparator trips 3.6 to 4.0 us later. The window opens sixteen periods
     // before phase 65, less the synchroniser's latency, and the calibration
     // trim takes up the difference.
     localparam phase_t WINDOW_FIRST  = 7'd49;
@@ -221,7 +221,7 @@ module row_ctrl #(
 
         // Count until the first rise
         // A rise inside the window is accepted even when cmp was still high
-        // as the window opened, because the comparator falls 1.5 to 1.7 us
+        // as the window opened, because the comparator falls 2.2 to 3.0 us
         // after the ramp passes its trip point, and that would lose codes
         // near -16. Without a rise the window closes on count 0 if cmp is
         // still high (-16) and on 31 if it is low (+15), because the shared

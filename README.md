@@ -114,7 +114,11 @@ on each kernel at tt, so model_agreement is missed there and listed in
 `signoff/pending` (see doc/design_notes.rst). What is not met yet is listed
 in `signoff/pending`, which CI prints. Runs at the crossings of the ranges
 and the power-up run are made with `make crossings` and `make powerup`,
-outside CI, and recorded in `doc/crossing_runs.rst`.
+outside CI, and recorded in `doc/crossing_runs.rst`. On the drawn column the
+span at ff transistors with high resistors and capacitors, a crossing
+outside the specification's corners, reads 31 codes, one over the 30 of
+function_corners, and the overrange conversion overflows there. The
+power-up run was made before the converter was drawn.
 
 ## Layout
 
@@ -191,10 +195,13 @@ gives the column's LSB. The memory lines carry four cores' gates, so
 
 All figures come from one run of `signoff run signoff/row.toml` (2026-12-22,
 this tree, SIGNOFF OPEN on one listed item) on the row bench, `benches/row.sp`,
-with the four cores extracted and the rest schematic. After the three waiting
-frames and the calibration frame, five frames rotate zero, both full scales
-and the kernels through the columns. Column 0 holds zero in frames 1 and 2
-while the other three sit at positive and then at negative full scale.
+with every block simulated from its extracted layout, joined by the
+schematic `cells/row4.spice` without wire loads between the blocks. The
+drawn row macro, with those wires, is checked by `signoff/row4.toml`. After
+the three waiting frames and the calibration frame, five frames rotate zero,
+both full scales and the kernels through the columns. Column 0 holds zero in
+frames 1 and 2 while the other three sit at positive and then at negative
+full scale.
 
 | Frame | Column 0 | Column 1 | Column 2 | Column 3 |
 |---|---|---|---|---|
@@ -206,35 +213,39 @@ while the other three sit at positive and then at negative full scale.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_cold, 3 samples |
 |---|---|---|---|---|---|
-| Span of every column (row_span_low, row_span_high) | 18 to 30 codes | 24 to 25 | 26 | 24 | 24 to 27 |
-| Worst kernel error of any column (row_kernels_typical, row_kernels_corners) | 1.5 LSB at tt, 2.5 LSB | 0.80 | 0.55 | 0.41 | 1.48 |
-| Largest calibrated zero code (row_zero) | 1 code | 0 | 0 | 0 | 1 |
+| Span of every column (row_span_low, row_span_high) | 18 to 30 codes | 26 | 27 | 25 to 26 | 25 to 29 |
+| Worst kernel error of any column (row_kernels_typical, row_kernels_corners) | 1.5 LSB at tt, 2.5 LSB | 0.95 | 0.55 | 0.90 | 1.95 |
+| Largest calibrated zero code (row_zero) | 1 code | 0 | 1 | 1 | 1 |
 | Conversions with overflow (row_overflow) | 0 | 0 | 0 | 0 | 0 |
-| Crosstalk (row_crosstalk) | 0.25 LSB | 0.019 | 0.0005 | 0.0019 | 0.005 |
-| Analog power a column (row_analog_power) | 2 uW | 0.88 | | | |
+| Crosstalk (row_crosstalk) | 0.25 LSB | 0.100 | 0.116 | 0.062 | 0.110 to 0.151 |
+| Model against its own transistor row (row_model_agreement) | 1 LSB at tt | 1.0 | | | |
+| Analog power a column (row_analog_power) | 2 uW | 0.91 | | | |
 | Logic power a column, routed N = 4 (row_logic_power) | 2 uW | 0.85 | | | |
-| Power a column (goal) | 2 uW | 1.72 | | | |
+| Power a column (goal) | 2 uW | 1.76 | | | |
 | Routing and DRC violations, N = 4 (row_flow_violations) | 0 | 0 | | | |
 | Worst setup and hold slack, N = 4 (row_setup_slack, row_hold_slack) | 0 ns | 7.78, 0.063 | | | |
 
 | Column | 0 | 1 | 2 | 3 |
 |---|---|---|---|---|
-| span at tt, ss_cold, ff_hot (codes) | 25, 26, 24 | 24, 26, 24 | 24, 26, 24 | 24, 26, 24 |
-| kernel error at tt, ss_cold, ff_hot (LSB) | 0.53, 0.48, 0.10 | 0.80, 0.55, 0.41 | 0.80, 0.55, 0.41 | 0.41, 0.48, 0.41 |
-| trim at tt, ss_cold, ff_hot | -3, -2, -3 | -3, -2, -3 | -3, -2, -3 | -3, -2, -3 |
-| zero code at every corner | 0 | 0 | 0 | 0 |
+| span at tt, ss_cold, ff_hot (codes) | 26, 27, 26 | 26, 27, 25 | 26, 27, 25 | 26, 27, 25 |
+| kernel error at tt, ss_cold, ff_hot (LSB) | 0.53, 0.48, 0.48 | 0.95, 0.55, 0.41 | 0.95, 0.48, 0.41 | 0.95, 0.48, 0.90 |
+| trim at tt, ss_cold, ff_hot | -1, 1, -2 | -1, 1, -2 | -1, 1, -2 | -1, 1, -2 |
+| zero code at tt, ss_cold, ff_hot | 0, 1, 1 | 0, 0, 0 | 0, 1, 0 | 0, 0, 0 |
 | overflows | 0 | 0 | 0 | 0 |
 
 Crosstalk is the move of column 0's comparator rise between frames 1 and 2,
-in clock periods, read from the comparator's output waveform. With mismatch,
-the trims of the three samples are -2, -1, -1, 0; -2, 0, -1, -1; and -1, -2,
-0, -3, and one zero conversion reads -1. The analog power a column is the row
-bench's supply power over five frames divided by four (0.74 uW at ss_cold and
-1.12 uW at ff_hot), and the logic power a column is the routed row control's
-3.38 uW at tt divided by four.
+in clock periods, read from the comparator's output waveform. On the drawn
+converter it is about five times the schematic's (0.019 LSB at tt), and its
+path has not been found. With mismatch, the trims of the three samples are
+1, 1, -4, 1; -1, 1, -1, 4; and 0, -2, 0, 2, and one zero conversion reads 1
+in each of two samples. The analog power a column is the row bench's supply
+power over five frames divided by four (0.74 uW at ss_cold and 1.33 uW at
+ff_hot), and the logic power a column is the routed row control's 3.38 uW at
+tt divided by four. The row model's bench runs its own transistor row at tt
+and reads 1.0 LSB, at its limit.
 
 The planted fault that leaves one column's first-stage clamp out moves the
-crosstalk figure to 0.0066 LSB, not past its limit, and stands in
+crosstalk figure to 0.059 LSB, not past its limit, and stands in
 `signoff/pending` (see doc/design_notes.rst).
 
 ## Getting started
@@ -310,9 +321,9 @@ The ramp keeps rising until that latest window has closed, and is reset in
 phase 93.
 
 The ramp falls 10 LSB further than half a full scale, so that a column whose
-zero sits as low as trim -9 still converts -16, and the comparator, which
-falls 1.5 to 1.7 us after the ramp passes below its trip point (the model
-bench's fits), has fallen before the window opens.
+zero sits as low as trim -7 still converts -16, and the comparator, which
+falls 2.2 to 3.0 us after the ramp passes below its trip point on the drawn
+converter (the model bench's fits), has fallen before the window opens.
 
 ### Reset and calibration
 
