@@ -1,14 +1,22 @@
 * Comparator rise delay on the ramp
 .include $ROOT/cells/bias.spice
+.include $ROOT/cells/gilbert.spice
+.include $ROOT/cells/load.spice
 
 * feed the supply and the bias reference
 Vdd vdd 0 {vdd}
 Iref vdd iref 100n
 Xbias iref vbp vbc vcm_a vcm_w vbn vdd vref vdd 0 bias
 
-* hold both summing lines at vref, the core's common mode at zero
-Voutp outp vref 0
-Voutn outn vref 0
+* summing lines from four idle multipliers into the loads, as the core
+* gives them at zero, with the drawn core's summing-line wiring
+Xg0 vcm_a vcm_a vcm_w vcm_w outp outn vbp vbc vdd gilbert
+Xg1 vcm_a vcm_a vcm_w vcm_w outp outn vbp vbc vdd gilbert
+Xg2 vcm_a vcm_a vcm_w vcm_w outp outn vbp vbc vdd gilbert
+Xg3 vcm_a vcm_a vcm_w vcm_w outp outn vbp vbc vdd gilbert
+Xl outp outn 0 load
+Cwp outp 0 48f
+Cwn outn 0 42f
 
 * start the ramp 20 mV below vref and raise it 0.73 mV each 1 us period,
 * through 10k into the ramp bench's wire load
@@ -22,12 +30,14 @@ Bhalf half 0 V=v(vdd)/2
 
 .control
 set num_threads=1
-save v(ramp) v(vref) v(out) v(half)
+save v(ramp) v(vref) v(outp) v(outn) v(out) v(half)
 echo "comparator_delay: ramp through the trip point"
 tran 20n 40u 0 50n
 
-* measure from the ideal crossing to out at half the supply
-meas tran cross_s when v(ramp)=v(vref) rise=1
+* measure from the crossing of the summing lines' difference to out at
+* half the supply
+let trip = v(ramp) - v(vref) - v(outp) + v(outn)
+meas tran cross_s when trip=0 rise=1
 meas tran out_s when v(out)=v(half) rise=1
 let rise_delay_us = (out_s - cross_s)*1e6
 print rise_delay_us

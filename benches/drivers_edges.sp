@@ -9,9 +9,7 @@
 * supply and the core's bias
 Vdd vdd 0 {vdd}
 Iref vdd iref 100n
-Xbias iref vbp vbc vcm_a vcm_w vbn iramp vref vdd 0 bias
-Vramp iramp_load 0 0
-Virp vdd iramp 0
+Xbias iref vbp vbc vcm_a vcm_w vbn vdd vref vdd 0 bias
 
 * every control rises at 20 ns and falls at 120 ns, with 1 ns edges as
 * from the row control's flops

@@ -768,7 +768,9 @@ by ``make layout`` in one Magic session into ``build/layout``. Each block has
 its own configuration in ``signoff/``, whose run checks DRC in KLayout's deck
 and Magic's full rules, LVS, extraction, and one row on the block alone at
 the three corners. The whole column and the row are simulated from these
-extracted blocks.
+extracted blocks. The figures in the table come from ``signoff run
+signoff/BLOCK.toml`` on each block (2026-12-22, this tree, SIGNOFF PASS),
+on the extracted layouts.
 
 .. list-table::
    :header-rows: 1
@@ -790,7 +792,7 @@ extracted blocks.
      - 76.0 x 74.9
      - the two input pairs as one common-centroid quad of split devices with
        dummies, tail units interleaved about the diode, mirror between dummies
-     - comparator_rise_delay 2.48 / 3.07 / 2.05 us (1.5 to 3.9)
+     - comparator_rise_delay 2.47 / 3.06 / 2.04 us (1.5 to 3.9)
    * - ramp
      - 168.0 x 34.0
      - source and copy units interdigitated in one row, reference and sink
@@ -814,8 +816,10 @@ The comparator's rise delay is set by the capacitance on its first stage,
 which swings on a 20 nA mirror. The drawn stage1 carries 14.5 fF of wiring,
 and the delay is about three times the schematic's (0.84, 1.29 and 0.55 us).
 The calibration removes the delay, and the count window holds it. The
-ramp's drawn LSB is 4 to 5% below its schematic's, because Magic counts
-metal4 over metal3 across the MIM capacitor on top of the capacitor itself.
+ramp's drawn LSB is 4 to 5% below its schematic's (``signoff sim
+signoff/ramp.toml ramp ramp_row`` with and without ``--schematic``), in part
+because Magic counts metal4 over metal3 across the MIM capacitor on top of
+the capacitor itself.
 
 The column macro
 ~~~~~~~~~~~~~~~~

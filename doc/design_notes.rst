@@ -466,14 +466,17 @@ Comparator delay of the drawn first stage
 -----------------------------------------
 
 The comparator's rise delay on the column's ramp slope, with its summing
-lines at vref, grew from 0.84, 1.29 and 0.55 us on the schematic to 2.48,
-3.07 and 2.05 us on the drawn block at tt, ss_cold and ff_hot
+lines from four idle multipliers into the loads, grew from 0.84, 1.29 and
+0.55 us on the schematic to 2.47, 3.06 and 2.04 us on the drawn block at tt,
+ss_cold and ff_hot
 (``signoff sim signoff/comparator.toml comparator_delay`` with and without
 ``--schematic``). stage1 swings on a 20 nA mirror, so every femtofarad on it
 counts. Adding capacitors one at a time to a stripped extraction showed
 about 0.7 us for each 5 to 10 fF on stage1 and 0.02 us or less on the diode
 line and the tails. Five redraws took the coupling from the diode line to
-stage1 from 27 fF to 1.45 fF and the tt delay from 3.4 to 2.48 us. The
+stage1 from 27 fF to 1.45 fF and the tt delay from 3.4 to 2.48 us (these
+hand runs held the summing lines at vref with ideal sources, which the
+bench no longer does). The
 14.5 fF that remains comes mostly from the stage1 drain strips beside the
 input gates and the clamp's gate pad. The delay moves every code by the
 same time, which the calibration removes, and it stays well inside the
@@ -533,7 +536,8 @@ Layout slips that only the extracted simulation could catch
 A planted layout slip that LVS passes and an extracted row catches was
 sought in the comparator, whose rise delay follows the capacitance on
 stage1 closely. Capacitors added to its extraction at ss_cold showed that
-the delay row (at most 3.9 us, 3.07 us as drawn) fails with about 12.5 fF
+the delay row (at most 3.9 us, 3.07 us as drawn on the bench as it was then,
+with the summing lines held at vref by ideal sources) fails with about 12.5 fF
 more from stage1 to vss, 6.3 fF to the diode line or 2.5 fF to stage2.
 Eight single slips were drawn on copies, and each still matched in LVS and
 met the row at tt, ss_cold and ff_hot: stage1's trunk on metal3 (2.61,

@@ -134,7 +134,7 @@ this tree, SIGNOFF PASS on each). Figures are from the extracted layouts.
 |---|---|---|---|---|---|---|
 | core | 182.8 x 151.7 | core_full_scale | 12 to 21 mV | 16.9 | 16.9 | 16.7 |
 | bias | 100.0 x 67.4 | bias_ramp_sink | 4.0 to 8.2 nA | 6.02 | 6.54 | 5.39 |
-| comparator | 76.0 x 74.9 | comparator_rise_delay | 1.5 to 3.9 us | 2.48 | 3.07 | 2.05 |
+| comparator | 76.0 x 74.9 | comparator_rise_delay | 1.5 to 3.9 us | 2.47 | 3.06 | 2.04 |
 | ramp | 168.0 x 34.0 | ramp_fall | 0.9 to 1.1 LSB | 0.990 | 1.001 | 0.989 |
 | ramp_row | 264.4 x 44.0 | ramp_row_fall | 0.9 to 1.1 LSB | 0.986 | 0.999 | 0.992 |
 | drivers | 19.7 x 5.7 | drivers_column_edge | 0.9 ns | 0.49 | 0.67 | 0.45 |
