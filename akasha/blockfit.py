@@ -4,20 +4,32 @@ from pathlib import Path
 
 import numpy as np
 
-from akasha.fitting import FitError, crossings, levenberg_marquardt, line
+from akasha.fitting import FitError, crossings, least_squares_fit, line
 
 UNITS = 4
 FULL = 0.05
 PERIOD = 1e-6
-# Ramp deck: a whole frame first, so that the ramp's reset dumps its charge
-# into vref as in the column, then the reset released and the fall started
-# at 120.5 us, and the fall stopped at 146.5 us
+FRAME = 100e-6
+# Ramp deck: frame 0 from 10.5 us, so that the ramp's reset dumps its charge
+# into vref as in the column, then one frame a sum. Each frame is cut out
+# and moved so that its phase 0 falls at 110.5 us, its reset is released and
+# its fall started at 120.5 us, and its fall stopped at 146.5 us.
+RAMP_FIRST_FRAME = 10.5e-6
+RAMP_FRAME_START = 110.5e-6
 RAMP_RELEASE = 120.5e-6
 RAMP_TURN = 146.5e-6
-# Memory deck: precharge in phase 0 at 40.5 us, read from 42.5 us
+RAMP_TURN_PHASE = 36
+RAMP_RESET_PHASE = 93
+# Summed inputs of frames 1 onwards (every activation at sum/4, every weight
+# at +1), as the ramp decks step them
+RAMP_SUMS = (0.0, 3.6, -3.6, -4.4, 4.4, -2.0, 2.0)
+# Memory deck: precharge in phase 0 at 40.5 us, read from 42.5 us. The read
+# nodes settle for about 20 us after the read opens, while the common modes
+# recover from the multipliers' kick, so the level is taken 30 us in and
+# referred back to the read along the droop.
 READ_OPEN = 42.5e-6
-READ_SAMPLE = 49.5e-6
-DROOP_FROM = 50.5e-6
+READ_SAMPLE = 72.5e-6
+DROOP_FROM = 72.5e-6
 DROOP_TO = 135.5e-6
 MEMORY_ACTIVATIONS = (0.05, -0.05, 0.025, 0.0)
 MEMORY_WEIGHTS = (-0.05, 0.05, 0.0, 0.025)
@@ -45,18 +57,41 @@ def read_table(path):
 
 # Loads
 
+def load_volts(current, slope, vt0, log_is):
+    """Diode-connected load from weak into moderate inversion.
+
+    V = VT0 + 2 n U_T ln(exp(sqrt(I / I_S)) - 1), which tends to
+    VT0 + n U_T ln(I / I_S) for I well below I_S.
+    """
+    return vt0 + 2 * slope * np.log(np.expm1(np.sqrt(np.asarray(current) / np.exp(log_is))))
+
+
+def load_current(volts, slope, vt0, log_is):
+    """Inverse of load_volts."""
+    return np.exp(log_is) * np.logaddexp(0.0, (np.asarray(volts) - vt0) / (2 * slope)) ** 2
+
+
 def fit_load(current, volts):
-    """Return (slope, log_is) of volts = slope * (ln(current) - log_is)."""
-    slope, intercept = line(np.log(current), volts)
+    """Return (slope, vt0, log_is) of the load through the swept current and its voltage."""
+    current = np.asarray(current, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    if len(current) < 4 or np.any(current <= 0):
+        raise FitError("a load fit needs four or more positive currents")
+    slope, _ = line(np.log(current), volts)
     if slope <= 0:
         raise FitError("load voltage does not rise with its current")
-    return slope, -intercept / slope
+    start = [slope, float(np.interp(np.median(current), current, volts)),
+             float(np.log(10 * np.max(current)))]
+    fit, rms = least_squares_fit(lambda p: (load_volts(current, *p) - volts) / slope, start)
+    if fit[0] <= 0:
+        raise FitError("the fitted load has no positive slope")
+    return tuple(float(value) for value in fit)
 
 
 def load_currents(outp, outn, load):
     """Return (i_p, i_n) that the fitted loads carry at outp and outn."""
-    i_p = np.exp(outp / load["slope_p"] + load["log_is_p"])
-    i_n = np.exp(outn / load["slope_n"] + load["log_is_n"])
+    i_p = load_current(outp, load["slope_p"], load["vt0_p"], load["log_is_p"])
+    i_n = load_current(outn, load["slope_n"], load["vt0_n"], load["log_is_n"])
     return i_p, i_n
 
 
@@ -92,7 +127,7 @@ def fit_multipliers(a, w, delta):
         scaled[-1] *= scale
         return (products(scaled, a, w) - delta) / scale
 
-    p, rms = levenberg_marquardt(residual, start)
+    p, rms = least_squares_fit(residual, start)
     p[0:5 * UNITS:5] *= scale
     p[-1] *= scale
     return p, rms * scale
@@ -110,9 +145,9 @@ def fit_memory(record):
         rates = []
         for k in range(UNITS):
             node = record[f"v(xcore.{kind}{k})"] - record[common]
-            read.append(np.interp(READ_SAMPLE, time, node))
             span = (time >= DROOP_FROM) & (time <= DROOP_TO)
             rates.append(line(time[span], node[span])[0])
+            read.append(np.interp(READ_SAMPLE, time, node) - rates[-1] * (READ_SAMPLE - READ_OPEN))
         gain, offset = line(written, read)
         result[f"read_gain_{kind}"] = gain
         result[f"read_offset_{kind}"] = offset
@@ -215,6 +250,31 @@ def _kick(record, offset, vdd, first, last, rising):
     modelled = (near_rate * (edge - before) + far_rate * (after - edge)) / PERIOD
     above = far_rate if rising else -near_rate
     return above, float(level_after - level_before - modelled)
+
+
+def ramp_frames(record, sums=RAMP_SUMS):
+    """Cut the ramp deck's record into one record a sum, each moved to the fitted frame."""
+    time = record["time"]
+    frames = []
+    for number in range(1, len(sums) + 1):
+        start = RAMP_FIRST_FRAME + number * FRAME
+        end = start + (RAMP_RESET_PHASE - 0.5) * PERIOD
+        if time[-1] < end:
+            raise FitError(f"the ramp record ends before frame {number} does")
+        span = (time >= start) & (time <= end)
+        frame = {name: values[span] for name, values in record.items()}
+        frame["time"] = frame["time"] - start + RAMP_FRAME_START
+        frames.append(frame)
+    return frames
+
+
+def last_rise(time, cmp, vdd):
+    """Time of the comparator's last rise after the ramp's turn, or raise."""
+    edges = crossings(time, cmp, vdd / 2, rising=True)
+    edges = edges[edges > RAMP_TURN]
+    if not len(edges):
+        raise FitError("the comparator does not rise after the ramp's turn")
+    return float(edges[-1])
 
 
 # Comparator

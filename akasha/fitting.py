@@ -1,6 +1,7 @@
 # Least-squares fitting
 
 import numpy as np
+from scipy import optimize
 
 
 class FitError(Exception):
@@ -17,48 +18,22 @@ def line(x, y):
     return float(slope), float(intercept)
 
 
-def levenberg_marquardt(residual, start, iterations=200, tolerance=1e-10):
+def least_squares_fit(residual, start):
     """Minimise the sum of squares of residual(p) from start.
 
-    Returns (p, rms). The Jacobian is taken by forward differences scaled to
-    each parameter.
+    Returns (p, rms). scipy's Levenberg-Marquardt solver does the work.
     """
-    p = np.asarray(start, dtype=float).copy()
-    r = residual(p)
-    if not np.all(np.isfinite(r)):
+    start = np.asarray(start, dtype=float)
+    first = residual(start)
+    if not np.all(np.isfinite(first)):
         raise FitError("residual is not finite at the start point")
-    cost = float(r @ r)
-    damping = 1e-3
-    for _ in range(iterations):
-        step_sizes = 1e-6 * np.maximum(np.abs(p), 1e-12)
-        jacobian = np.empty((len(r), len(p)))
-        for k, h in enumerate(step_sizes):
-            shifted = p.copy()
-            shifted[k] += h
-            jacobian[:, k] = (residual(shifted) - r) / h
-        normal = jacobian.T @ jacobian
-        gradient = jacobian.T @ r
-        improved = False
-        while damping < 1e12:
-            matrix = normal + damping * np.diag(np.diag(normal) + 1e-30)
-            try:
-                delta = -np.linalg.solve(matrix, gradient)
-            except np.linalg.LinAlgError:
-                damping *= 10
-                continue
-            trial = p + delta
-            trial_r = residual(trial)
-            trial_cost = float(trial_r @ trial_r) if np.all(np.isfinite(trial_r)) else np.inf
-            if trial_cost < cost:
-                converged = cost - trial_cost <= tolerance * max(cost, 1e-300)
-                p, r, cost = trial, trial_r, trial_cost
-                damping = max(damping / 10, 1e-12)
-                improved = True
-                break
-            damping *= 10
-        if not improved or converged:
-            return p, float(np.sqrt(cost / len(r)))
-    raise FitError(f"no convergence in {iterations} iterations")
+    try:
+        result = optimize.least_squares(residual, start, method="lm", x_scale="jac")
+    except ValueError as error:
+        raise FitError(f"least squares failed: {error}") from None
+    if not result.success or not np.all(np.isfinite(result.fun)):
+        raise FitError(f"least squares did not converge: {result.message}")
+    return result.x, float(np.sqrt(np.mean(result.fun ** 2)))
 
 
 def crossings(time, value, level, rising):

@@ -14,12 +14,15 @@ import numpy as np
 from akasha import blockfit, modelrun
 from akasha.codes import DecodeError, decode
 from akasha.figures import print_figure, say
-from akasha.fitting import FitError
+from akasha.fitting import FitError, crossings
 from akasha.kernels import KERNELS, kernel
 from akasha.rawfile import RawFileError, read_raw
 
 DECKS = ("transfer", "load", "memory", "ramp", "comparator")
+# Frames of the ramp deck whose rates and kicks are fitted: outp on, above
+# and below outn
 RAMP_RUNS = ("zero", "positive", "negative")
+PERIOD_NS = 1000.0
 KERNEL_TESTS = ("sobel", "laplacian", "steered")
 COLUMN_DECK = "benches/column.sp"
 COLUMN_START = 303.5e-6
@@ -155,8 +158,18 @@ def referred_ramp(record):
     return record
 
 
+def ramp_record(path):
+    """Read the ramp deck's record, with the column's node names made plain."""
+    record = blockfit.read_table(path)
+    return {name.replace("xcol.", ""): values for name, values in record.items()}
+
+
 def fit_blocks(folder, vdd):
-    """Return the model parameters from the five block records."""
+    """Return the model parameters and the ramp deck's rise times from the block records.
+
+    The rise times are one a frame of the ramp deck, in periods from its
+    phase 0.
+    """
     folder = Path(folder)
     parameters = {}
 
@@ -164,10 +177,13 @@ def fit_blocks(folder, vdd):
     load = {}
     for side in ("p", "n"):
         record = blockfit.read_table(folder / f"load_{side}.txt")
-        slope, log_is = blockfit.fit_load(record["i-sweep"], record[f"v(out{side})"])
+        slope, vt0, log_is = blockfit.fit_load(record["i-sweep"], record[f"v(out{side})"])
         load[f"slope_{side}"] = slope
+        load[f"vt0_{side}"] = vt0
         load[f"log_is_{side}"] = log_is
-        say(f"  out{side}: {slope * 1e3:.2f} mV a neper, i_s {math.exp(log_is):.3g} A")
+        residual = blockfit.load_volts(record["i-sweep"], slope, vt0, log_is) - record[f"v(out{side})"]
+        say(f"  out{side}: {slope * 1e3:.2f} mV a neper, vt0 {vt0 * 1e3:.1f} mV, i_s "
+            f"{math.exp(log_is):.3g} A, worst misfit {np.max(np.abs(residual)) * 1e6:.1f} uV")
     parameters.update(load)
 
     say("fit: multipliers")
@@ -229,8 +245,8 @@ def fit_blocks(folder, vdd):
     say(f"  offset {offset * 1e3:.3f} mV")
 
     say("fit: ramp and comparator delays")
-    records = {run: referred_ramp(blockfit.read_table(folder / f"ramp_{run}.txt"))
-               for run in RAMP_RUNS}
+    frames = [referred_ramp(frame) for frame in blockfit.ramp_frames(ramp_record(folder / "ramp.txt"))]
+    records = dict(zip(RAMP_RUNS, frames))
     ramp = blockfit.fit_ramp(records, offset, vdd)
     parameters.update(ramp)
     say(f"  fall {ramp['fall'] * 1e3:.4f} mV a period below the trip point and "
@@ -238,18 +254,58 @@ def fit_blocks(folder, vdd):
         f"{ramp['rise_above'] * 1e3:.4f}, steps {ramp['release_step'] * 1e3:.3f} mV at the "
         f"release and {ramp['turn_step'] * 1e3:.3f} mV at the turn, kicks "
         f"{ramp['kick_fall'] * 1e3:.3f} and {ramp['kick_rise'] * 1e3:.3f} mV")
-    rises, falls = [], []
-    for run, record in records.items():
+    rises, falls, edges = [], [], []
+    for total, record in zip(blockfit.RAMP_SUMS, frames):
         up, down = blockfit.comparator_delays(record, offset, vdd)
         rises += up
         falls += down
-        say(f"  {run}: comparator delays up " + " ".join(f"{value * 1e6:.3f}" for value in up)
-            + " us, down " + " ".join(f"{value * 1e6:.3f}" for value in down) + " us")
+        edges.append((blockfit.last_rise(record["time"], record["v(cmp)"], vdd)
+                      - blockfit.RAMP_FRAME_START) / blockfit.PERIOD)
+        say(f"  sum {total:+.1f}: comparator delays up " + " ".join(f"{value * 1e6:.3f}" for value in up)
+            + " us, down " + " ".join(f"{value * 1e6:.3f}" for value in down)
+            + f" us, last rise in phase {edges[-1]:.3f}")
     if not rises or not falls:
-        raise FitError("the ramp runs show no comparator rise or no fall")
+        raise FitError("the ramp frames show no comparator rise or no fall")
     parameters["delay_rise"] = float(np.mean(rises)) * 1e9
     parameters["delay_fall"] = float(np.mean(falls)) * 1e9
-    return parameters
+    return parameters, edges
+
+
+def ramp_operands(total):
+    """Operands of one ramp deck frame: every activation at total/4, every weight at +1."""
+    return tuple([total / 4] * 4 + [1.0] * 4)
+
+
+def rise_delay_table(folder, parameters, edges, root, columns=1):
+    """Fit the comparator's rise delay over outp - outn against the model's own ramp.
+
+    The model runs the ramp deck's frames with its memory taken out, as the
+    deck drives the read nodes, and each frame's delay is the deck's rise
+    less the model's crossing of the trip point. The delay so takes up
+    what the ramp's rates and kicks leave out at that sum.
+    """
+    driven = dict(parameters, read_gain_a=1.0, read_gain_w=1.0, read_offset_a=0.0,
+                  read_offset_w=0.0, droop_a=0.0, droop_w=0.0)
+    image = modelrun.build_row(folder, columns, root)
+    frames = [[ramp_operands(total)] * columns for total in blockfit.RAMP_SUMS]
+    run = modelrun.run_row(image, driven, frames, folder, "ramp_model", columns)
+    points = []
+    for total, edge, frame in zip(blockfit.RAMP_SUMS, edges, run.frames):
+        crossing = frame[0]
+        if not blockfit.RAMP_TURN_PHASE < crossing.cross < blockfit.RAMP_RESET_PHASE:
+            raise FitError(f"the model's ramp frame at sum {total:+.1f} crosses its trip point "
+                           f"in phase {crossing.cross:.2f}, outside the rise")
+        points.append((crossing.level, (edge - crossing.cross) * PERIOD_NS))
+        say(f"  sum {total:+.1f}: outp - outn {crossing.level * 1e3:.3f} mV, model crossing in "
+            f"phase {crossing.cross:.3f}, deck rise in phase {edge:.3f}, delay {points[-1][1]:.1f} ns")
+    points.sort()
+    if any(later[0] - earlier[0] < 1e-5 for earlier, later in zip(points, points[1:])):
+        raise FitError("two ramp frames give the same outp - outn")
+    table = {}
+    for index, (level, delay) in enumerate(points):
+        table[f"delay_level{index}"] = level
+        table[f"delay_time{index}"] = delay
+    return table
 
 
 def block_parameters(folder, header, netlist, vdd, root, ramp_deck="ramp", comparators=1):
@@ -265,9 +321,11 @@ def block_parameters(folder, header, netlist, vdd, root, ramp_deck="ramp", compa
                    header, netlist, root)
         process, log = start_ngspice(deck, folder)
         finish_ngspice(deck, folder, process, log, timeout=900)
-    parameters = fit_blocks(folder, vdd)
+    parameters, edges = fit_blocks(folder, vdd)
     parameters["kick_rise"] /= comparators
     parameters["kick_fall"] /= comparators
+    say("fit: rise delay over the summing-line difference")
+    parameters.update(rise_delay_table(folder, parameters, edges, root, comparators))
     return parameters
 
 
@@ -313,6 +371,35 @@ def integral_nonlinearity(totals, code_real):
     full = float(np.interp(4.0, totals, code_real))
     ideal = zero + (full - zero) * totals / 4.0
     return float(np.max(np.abs(code_real - ideal)))
+
+
+def transistor_rises(vectors, start=COLUMN_START, frames=len(KERNELS) + 1):
+    """Comparator rise of the calibration frame and of each conversion, in periods from phase 0.
+
+    The rise is the last one between the ramp's turn and its reset.
+    """
+    for name in ("time", "v(cmp)", "v(vdd)"):
+        if name not in vectors:
+            raise BenchError(f"the column record lacks {name}")
+    time = vectors["time"]
+    edges = crossings(time, vectors["v(cmp)"] - vectors["v(vdd)"] / 2, 0.0, rising=True)
+    rises = []
+    for number in range(frames):
+        phase = (edges - start - number * blockfit.FRAME) / blockfit.PERIOD
+        inside = phase[(phase > blockfit.RAMP_TURN_PHASE) & (phase < blockfit.RAMP_RESET_PHASE)]
+        if not len(inside):
+            raise BenchError(f"the comparator does not rise in frame {number} of the column")
+        rises.append(float(inside[-1]))
+    return rises
+
+
+def timing_errors(model_run, rises):
+    """Model's rise less the transistors', in periods, for the calibration and each conversion."""
+    names = ["calibration"] + [entry.name for entry in KERNELS]
+    model_rises = [model_run.calibration_rise] + [result.rise for result in model_run.results]
+    if len(rises) != len(model_rises):
+        raise BenchError(f"{len(rises)} transistor rises for {len(model_rises)} model conversions")
+    return {name: ours - theirs for name, ours, theirs in zip(names, model_rises, rises)}
 
 
 def kernel_conversions():
@@ -397,6 +484,10 @@ def main(argv=None):
             transistors = {item.name: item.code for item in results}
             say("column: calibration " + str(calibration.code) + ", codes "
                 + ", ".join(f"{name} {code}" for name, code in transistors.items()))
+            errors = timing_errors(kernels, transistor_rises(vectors))
+            say("model rise less the transistors', in periods: "
+                + ", ".join(f"{name} {value:+.3f}" for name, value in errors.items()))
+            print_figure("timing_error_periods", max(abs(value) for value in errors.values()))
             with open(folder / "conversions.txt", "w") as stream:
                 stream.write("name sum model transistors\n")
                 for entry in KERNELS:

@@ -16,11 +16,14 @@ class Result:
     code: int
     overflow: bool
     code_real: float
+    rise: float             # comparator rise, periods from phase 0
+    cross: float            # the ramp's crossing of the trip point before it
+    level: float            # outp - outn at that crossing, V
 
 
 @dataclass
 class RowRun:
-    calibrations: list      # (code, overflow, trim) a column
+    calibrations: list      # (code, overflow, trim, rise, cross, level) a column
     frames: list            # one list of Result a frame, a Result a column
 
 
@@ -29,6 +32,8 @@ class ModelRun:
     calibration: int
     calibration_overflow: bool
     trim: int
+    calibration_rise: float
+    calibration_cross: float
     results: list
 
 
@@ -46,8 +51,8 @@ def build(folder, root="."):
 def run(image, parameters, conversions, folder, name="model", timeout=3600):
     """Run the column model on conversions, each (a0..a3, w0..w3) in operand units."""
     row = run_row(image, parameters, [[operands] for operands in conversions], folder, name, 1, timeout)
-    code, overflow, trim = row.calibrations[0]
-    return ModelRun(code, overflow, trim, [frame[0] for frame in row.frames])
+    code, overflow, trim, rise, cross, _ = row.calibrations[0]
+    return ModelRun(code, overflow, trim, rise, cross, [frame[0] for frame in row.frames])
 
 
 # Rows
@@ -100,15 +105,17 @@ def read_row_results(path, expected, columns):
             column = int(fields[2 if fields[0] == "result" else 1])
             if not 0 <= column < columns:
                 raise ModelError(f"{path.name} line {number} names column {column}")
-            if fields[0] == "calibration" and len(fields) == 5:
-                calibrations[column] = (int(fields[2]), bool(int(fields[3])), int(fields[4]))
-            elif fields[0] == "result" and len(fields) == 6:
+            if fields[0] == "calibration" and len(fields) == 8:
+                calibrations[column] = (int(fields[2]), bool(int(fields[3])), int(fields[4]),
+                                        *(float(field) for field in fields[5:8]))
+            elif fields[0] == "result" and len(fields) == 9:
                 frame = int(fields[1])
                 if frame == len(frames) and column == 0:
                     frames.append([])
                 if frame != len(frames) - 1 or column != len(frames[-1]):
                     raise ModelError(f"{path.name} line {number} is out of order")
-                frames[-1].append(Result(int(fields[3]), bool(int(fields[4])), float(fields[5])))
+                frames[-1].append(Result(int(fields[3]), bool(int(fields[4])),
+                                         *(float(field) for field in fields[5:9])))
             else:
                 raise ModelError(f"{path.name} line {number} is not understood: {text!r}")
         except (IndexError, ValueError):

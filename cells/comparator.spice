@@ -46,9 +46,12 @@ XMlb stage1 diode vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.
 
 * first-stage clamp
 * Holds stage1 about 0.1 V above the mirror's gate once the output side
-* wins, well below the tails, so no pair device leaves saturation and the
-* tails do not move the ramp or vref. Its long, narrow channel keeps it near
-* cut-off while stage1 passes the second stage's threshold.
+* wins, well below the tails, so no pair device leaves saturation. On the
+* drawn block it cuts the recovery after a trip from 5.3 to 3.6 us at tt
+* (5.3 to 3.4 us at ss_cold), which the undershoot below negative full scale
+* needs, for 0.6 us more rise delay, which the calibration removes. Its long,
+* narrow channel keeps it near cut-off while stage1 passes the second
+* stage's threshold.
 XMc stage1 stage1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * second stage, 20 nA

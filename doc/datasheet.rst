@@ -683,25 +683,38 @@ columns on one ramp, and ``model/column_analog.sv`` is the column as a row
 of one for the logic testbenches. ``model/row_model_tb.sv`` runs a row of
 any N, the column as N = 1, with the conversion control ``rtl/row_ctrl.sv``
 itself. Each multiplier is
-I_tail tanh(alpha (v_a - o_a)) tanh(beta (v_w - o_w)), the loads are
-n U_T ln of their currents, each read node is the stored operand times the
-memory's read gain plus its pedestal, with a droop while it is read. The
-ramp is measured from vref. It falls and rises at rates that follow the
-share of the row's comparators that are high, with steps at its release and
-turn, and each comparator's edge kicks it. Column k's comparator trips where
-the ramp equals V(outp_k) - V(outn_k) plus an offset, with separate rise and
-fall delays, which is the differential-difference comparator's
-V(ramp) - V(vref) = V(outp) - V(outn). Its defaults are the block fits at tt.
+I_tail tanh(alpha (v_a - o_a)) tanh(beta (v_w - o_w)), each load is a
+diode from weak into moderate inversion,
+V = V_T0 + 2 n U_T ln(exp(sqrt(I / I_S)) - 1), and each read node is the
+stored operand times the memory's read gain plus its pedestal, with a droop
+while it is read. The ramp is measured from vref. It falls and rises at
+rates that follow the share of the row's comparators that are high, with
+steps at its release and turn, and each comparator's edge kicks it. Column
+k's comparator trips where the ramp equals V(outp_k) - V(outn_k) plus an
+offset, which is the differential-difference comparator's
+V(ramp) - V(vref) = V(outp) - V(outn). Its rise delay is a table over
+V(outp_k) - V(outn_k) at the crossing, and its fall delay is one figure.
+Its defaults are the block fits at tt.
 
 The model bench (``make model``) fits these parameters at each corner from
 five block decks in ``benches/model``: a DC sweep of every multiplier into
-the loads, a current sweep of the loads, a write and read of the memory, the
-ramp with the comparator on it at the column's phases, and a DC sweep of the
-comparator. The ramp deck runs a whole frame before the one it fits, so
-that the reset dumps the high ramp into vref as in the column. The bench
-then runs the model and the transistor column on the same conversions and
-prints model_agreement, and the model over 161 summed inputs from -4 to +4
-for model_inl. The row model bench (``signoff sim signoff/row.toml row_model
+the loads, a current sweep of the loads over 20 to 200 nA, a write and read
+of the memory, the ramp deck, and a DC sweep of the comparator. The ramp
+deck is the column without its control. Its ramp controls pass through the
+same bridges as the column bench's control, because the step at the ramp's
+turn follows their edge, and its operands are driven onto the read nodes,
+so the summing lines sit on the loads' own impedance. It runs eight frames,
+the first to settle and then one at each of seven sums from -4.4 to +4.4.
+The bench runs the model on the deck's frames with its memory taken out,
+and the rise delay at each sum is the deck's comparator rise less the
+model's own crossing, so the table takes up what the ramp's equations leave
+out. The memory deck drives its controls through the same bridges. The
+bench then runs the model and the transistor column on the same conversions
+and prints model_agreement and timing_error_periods (the worst difference
+between the model's comparator rise and the transistors' over the
+calibration and the seven conversions, unquantised, in clock periods), and
+the model over 161 summed inputs from -4 to +4 for model_inl. The row model
+bench (``signoff sim signoff/row.toml row_model
 --corner tt``) fits the row from the same decks with the row's ramp deck,
 four comparators on one core, and compares the model with its own transistor
 row on the row bench's frames, each column corrected by its own zero and

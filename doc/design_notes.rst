@@ -457,10 +457,21 @@ device carries a small share of its tail, so its gate couples to the tail
 through little more than overlap capacitance. Without the clamp, an
 operating point with the ramp 30 mV past the trip at tt puts stage1 at
 1.05 V and moves the tails by 6 to 7 mV, as the plan said, but almost none
-of that reaches the ramp. The clamp stays, because it keeps every pair
-device in saturation at every corner. The planted fault that leaves one
-clamp out is therefore not caught by row_crosstalk, and it is listed in
-signoff/pending.
+of that reaches the ramp. The planted fault that leaves one clamp out is
+therefore not caught by row_crosstalk, and it is listed in signoff/pending.
+
+The clamp was then measured on the drawn comparator, with bias and core
+extracted, the ramp driven 20 mV past the trip point at the column's
+1.16 mV a period and back. With the clamp stage1 stops at 0.55, 0.60 and
+0.50 V at tt, ss_cold and ff_hot, and without it at 1.02, 1.15 and 0.86 V.
+The recovery after a trip, from the ramp crossing back to out at half the
+supply, is 3.6, 3.4 and 4.0 us with the clamp and 5.3, 5.3 and 5.5 us
+without it, and the rise delay 2.9, 3.4 and 2.6 us against 2.3, 2.8 and
+2.1 us (hand runs, not kept). The clamp stays for its recovery: the ramp's
+undershoot below negative full scale and the count window's start are set
+for a comparator that falls about 3 us after the ramp passes, and the
+0.6 us that it adds to the rise is the same for every code, which the
+calibration removes.
 
 Comparator delay of the drawn first stage
 -----------------------------------------
@@ -573,6 +584,67 @@ zero conversion falls 0.12 period later than the transistors', and the
 transistors' zero sits 0.09 period before a clock edge. So the calibration
 trims the model by one code more, and Sobel, Laplacian and steered each
 round one code apart, while the unquantised codes agree within 0.2 LSB. The
-row stays listed in signoff/pending. The ramp's step at the comparator's
-falling edge (-0.31 mV on the ramp, -0.21 mV on vref, which recovers within
-about 6 us) was checked against the deck and is modelled as it is.
+ramp's step at the comparator's falling edge (-0.31 mV on the ramp, -0.21 mV
+on vref, which recovers within about 6 us) was checked against the deck and
+is modelled as it is.
+
+The model's ramp is a few rates, steps and kicks, and its trajectory
+strayed from the transistors' by up to 0.3 mV: the rates settle for about
+five periods after the release and the turn, and each comparator edge
+kicks the ramp and vref, which then relax over several periods. The ramp
+deck also loaded the ramp with 10 fF and the control lines with estimated
+wires that the column bench does not have, and drove its controls with
+5 ns edges where the column's control drives them through 1 ns bridges.
+The step at the turn follows that edge, because the source's steering
+devices overlap for a moment, and at ss_cold it differed by 0.05 mV between
+the deck and the column.
+
+The ramp deck is now the column itself without its control (attempt 3):
+eight frames, the first to settle and seven at sums from -4.4 to +4.4, with
+the operands driven onto the read nodes and the ramp controls passed
+through the same bridges as the column bench's. The model runs the deck's
+frames with its memory taken out, and the comparator's rise delay becomes a
+table over outp - outn at the crossing: the deck's rise less the model's
+own crossing. The delay so takes up what the ramp's equations leave out at
+each sum. model_agreement reads 0, 0 and 0 LSB at tt, ss_cold and ff_hot,
+and the zero conversion rises within 0.003, 0.002 and 0.012 period of the
+transistors' (``signoff sim signoff/akasha_column.toml model``, one corner
+at a time, on this tree). The memory deck now drives its controls through
+the same bridges too.
+
+Model timing against the transistors
+------------------------------------
+
+The model bench prints timing_error_periods, the worst difference between
+the model's comparator rise and the transistors' over the calibration and
+the seven conversions of the column bench, unquantised. Its row of the
+project is 0.03 period, which splits a whole-code trim at about 6% of zero
+positions. Three recorded attempts, each ``signoff sim
+signoff/akasha_column.toml model`` at tt, ss_cold and ff_hot:
+
+1. Rise delay tabulated over the sum against the model's own ramp, from a
+   deck of the column's loads with 5 ns control edges: 0.145, 0.166 and
+   0.135 period.
+2. Controls through the column bench's bridges, and the summing loads
+   fitted from weak into moderate inversion over 20 to 200 nA, where a
+   logarithm fitted below 40 nA is 0.7 to 1.6 mV off at the loads' 80 to
+   130 nA: 0.119, 0.108 and 0.169 period.
+3. Memory levels taken 30 us into the read, after the read nodes settle,
+   and referred back along the droop: 0.105, 0.095 and 0.159 period.
+
+The calibration and zero conversions now agree within 0.012 period, and the
+rest is the memory and the multipliers. Reading the transistor column's
+read nodes at each trip shows the activation nodes off the model's
+g * a + o + droop by -0.56 to +0.43 mV. The offset is nearly common to a
+frame's four cells and follows no single operand: a least-squares fit over
+the 28 cells of the seven conversions on the cell's own operands, the
+frame's sums and the previous frame's leaves 0.18 mV of 0.24 mV rms. It is
+not the integration either: the column at a reltol of 1e-4 moved the nodes
+by at most 0.02 mV and the rises by at most 0.012 period (hand runs of the
+model bench's column deck, not kept). Through the multipliers the memory
+puts -0.09 to +0.04 mV on outp - outn, and the multiplier fit, whose
+residual on the full-weight sweeps grows to 0.04 mV at full scale, adds
+-0.06 to +0.01 mV. Overrange (-0.159 period at ff_hot) and negative full
+scale are the worst. Cutting the comparator's delay would not help, since
+the zero conversion is already within 0.012 period. The row stays listed
+in signoff/pending with its best figures, 0.105, 0.095 and 0.159 period.

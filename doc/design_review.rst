@@ -8,7 +8,11 @@ simulation. The first cut was then run with mismatch, and the amended plan
 (zero calibration and matching) was read once more, which gave R12 to R16.
 The plan for a row of columns on one ramp was read against the circuit and
 the logic, which gave R17 to R24. Drawing the converter, the bias and the
-drivers and assembling the column and the row as macros gave R25 to R31.
+drivers and assembling the column and the row as macros gave L1 to L7. The
+drawn converter and the row were then read as netlists, layout pictures and
+waveforms, and the amended plan for half-period timing, a row counter and a
+quiet supply was read once more, which gave R25 to R37. Rows that name a
+later step are not built yet.
 Each row gives the failing case, its severity, the fix as built
 (or the reason for none) and the test or run that covers it. "Column bench"
 means ``signoff run signoff/akasha_column.toml``, which runs
@@ -259,7 +263,7 @@ block was drawn and on its extracted layout after.
      - minor
      - ``.ci/run`` installs matplotlib, and the test has no skip condition.
      - pytest in ``.ci/run``, with no skipped case.
-   * - R25
+   * - L1
      - The ramp's units, the comparator's pairs and the bias's reference
        array carried the column's matching, but were simulated from their
        schematics with estimated wire loads, so the column had never been
@@ -277,7 +281,7 @@ block was drawn and on its extracted layout after.
        block's own row, the macros' LEF check and their rows on the
        extracted macro); the column and row configurations simulate every
        block from its layout.
-   * - R26
+   * - L2
      - Magic's ``writeall force`` writes every cell back to the file it was
        read from, so a kit cell placed with ``getcell`` from the kit was
        written into the PDK as root.
@@ -289,7 +293,7 @@ block was drawn and on its extracted layout after.
        set back to the kit's.
      - ``make layout`` (the check in layout/build.tcl); an XOR of the five
        cells against the kit's GDS in KLayout, run by hand.
-   * - R27
+   * - L3
      - ``make signoff`` ran every configuration with every core, so up to 24
        simulations shared 8 cores, and in one CI run a row bench passed its
        30-minute time-out, which failed every row of signoff/row.toml.
@@ -298,7 +302,7 @@ block was drawn and on its extracted layout after.
        the short ones in turn on one more. The row bench's time-out is 60
        minutes.
      - ``.ci/run`` on a clean clone.
-   * - R28
+   * - L4
      - The drawn comparator's first stage carries 14.5 fF of wiring, and its
        rise delay is about three times the schematic's.
      - moderate
@@ -306,17 +310,16 @@ block was drawn and on its extracted layout after.
        it. No single drawing slip moves it past its block row.
      - comparator_rise_delay in signoff/comparator.toml; the column's and
        the row's rows on the drawn converter.
-   * - R29
+   * - L5
      - The model's ramp deck began from a settled vref, while the column's
        and the row's resets dump a ramp about 35 mV high into vref, so the
        model misplaced the zero conversion against the calibration.
      - moderate
-     - The ramp decks run a whole frame first and fit the second. The
-       column's model still reads one code apart on each kernel at tt,
-       because its zero falls 0.12 period from the transistors'.
-     - model_agreement in signoff/akasha_column.toml (missed at tt, listed
-       in signoff/pending); row_model_agreement in signoff/row.toml.
-   * - R30
+     - The ramp decks run a whole frame first. The column's model still
+       read one code apart on each kernel at tt until R25 was fixed.
+     - model_agreement in signoff/akasha_column.toml;
+       row_model_agreement in signoff/row.toml.
+   * - L6
      - A row of four blackboxed macros needs pins on the edges, rails that a
        chip can strap, and a netlist view with its supply pins.
      - minor
@@ -325,7 +328,7 @@ block was drawn and on its extracted layout after.
        vss under USE_POWER_PINS in macros/.
      - lef check of signoff/column.toml and signoff/row4.toml;
        tests/test_macros.py (blackbox ports against the SPICE ports).
-   * - R31
+   * - L7
      - A layout slip that LVS passes and only an extracted row catches was
        to be planted in a converter block.
      - minor
@@ -336,3 +339,104 @@ block was drawn and on its extracted layout after.
      - comparator_mirror_tap_on_source in signoff/comparator.toml; the
        design note "Layout slips that only the extracted simulation could
        catch"; listed in signoff/pending.
+   * - R25
+     - model_agreement read 1.5 LSB at tt on the drawn converter. The model's
+       zero tripped 0.12 period after the transistors', whose zero sat 0.09
+       period before an edge, so the whole-code trims differed by one.
+     - serious
+     - The ramp deck is the column without its control, loaded and driven
+       as the column bench is, with seven sums from -4.4 to +4.4, and the
+       comparator's rise delay is a table over outp - outn fitted against
+       the model's own crossing. The zero conversion now agrees within
+       0.012 period and model_agreement reads 0 LSB at every corner.
+     - model_agreement at tt, ss_cold and ff_hot in
+       signoff/akasha_column.toml; timing_error_periods of the model bench,
+       printed for each conversion.
+   * - R26
+     - The row reads 0.10 LSB of crosstalk with every clamp and 0.059 LSB
+       with one left out, so the clamp fault cannot be caught.
+     - moderate
+     - The clamp stays for a measured reason: on the drawn block it cuts the
+       recovery after a trip from 5.3 to 3.6 us at tt, at 0.6 us of rise
+       delay. The path was traced in the row run at tt (the release step,
+       and the kicks at the other columns' comparator edges), but wiring
+       from the diode line and the tail to the ramp is not it. See the
+       design note "Crosstalk of the drawn row".
+     - row_crosstalk at every corner; the clamp fault stays listed in
+       signoff/pending, and so does a fault on the path until one is
+       planted.
+   * - R27
+     - No layout slip was found that LVS passes and an extracted row
+       catches.
+     - moderate
+     - A write line beside the column's ramp was sized by hand runs (5 fF
+       moves the Laplacian by three codes). The column macro keeps its ramp
+       between vss lines at the far side from the control lines, so no
+       single routing slip puts that much on it.
+     - layout_fault_extracted_only in signoff/pending.
+   * - R28
+     - CI took 1437 s on a clean clone alone, with no room for new rows.
+     - moderate
+     - New figures go onto the runs that exist: the model bench prints
+       timing_error_periods from its own transistor column, and the ramp
+       decks run one transient of eight frames in place of three of two.
+     - CI time in the closing note of each submission.
+   * - R29
+     - The calibration frame leaves out the memories' pedestals.
+     - minor
+     - None yet. It stays within the one-code row, and a calibration
+       through the memories is a later step.
+     - row_zero and row_zero_mismatch in signoff/row.toml.
+   * - R30
+     - The routed row control at N = 4 takes 3.38 uW, most of it in
+       registers and the clock tree.
+     - moderate
+     - A later step: a capture of the shared phase counter on each trip.
+     - Later: logic power per column from the flow at N = 1, 4 and 16.
+   * - R31
+     - The stored operands sit on MIM to vss while vcm_a and vcm_w hang
+       from vdd, so supply ripple reaches only the reference side.
+     - serious
+     - A later step: storage and reference that move together.
+     - Later: ripple rows of the row bench at every corner.
+   * - R32
+     - Half-period timing does not close model agreement.
+     - moderate
+     - The model's trip time closes it (R25). The 5-bit code and the
+       whole-period trim stay as built, and a 6-bit fine code is a later
+       step.
+     - model_agreement and timing_error_periods at three corners.
+   * - R33
+     - A rise in the last half period of the window would round past +15.
+     - moderate
+     - A later step, with the fine code.
+     - Later: logic bench cases with a rise in the first and last half
+       period.
+   * - R34
+     - The plan's row power table let the shared sequencer fall without
+       changing it.
+     - moderate
+     - A later step, with the shared time base.
+     - Later: power a column from the row bench and the flow at N = 1, 4
+       and 16.
+   * - R35
+     - Ripple rows in separate runs would add about 1670 s to CI.
+     - moderate
+     - A later step: one ripple run a corner with both tones.
+     - Later: CI time in the closing note.
+   * - R36
+     - A trip in phase 92 with a trim of +12 is first seen in phase 94.
+     - minor
+     - A later step, with the fine code's synchronisers.
+     - Later: logic bench case with the largest trim and a rise in
+       phase 92.
+   * - R37
+     - Beside the trim, the model read negative sums more negative than
+       the transistors.
+     - moderate
+     - The rise delay table spans -4.4 to +4.4, so the fall, its kick and
+       the undershoot of negative sums are fitted with the zero. Negative
+       full scale still rises 0.035 to 0.089 period early and the
+       overrange conversion 0.095 to 0.159, from the memory's read levels.
+     - timing_error_periods at three corners, listed in signoff/pending
+       against 0.03 period.

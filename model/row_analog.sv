@@ -22,6 +22,7 @@ module row_analog #(
     localparam real STEP_NS = 100.0;
     localparam real PERIOD_NS = 1000.0;
     localparam int  EVENTS = 8;
+    localparam int  DELAY_POINTS = 10;
 
     // Operands come a column at a time, four activations and then four
     // weights, as offsets about their common modes
@@ -42,11 +43,14 @@ module row_analog #(
     real offset_w [4] = '{0.0, 0.0, 0.0, 0.0};
     real offset_i = 0.0;
 
-    // loads: v = n U_T ln(i / i_s) on each side, summed tail i_sum
-    real slope_p = 39.88e-3;
-    real slope_n = 39.88e-3;
-    real log_is_p = -28.28;             // ln of i_s in A
-    real log_is_n = -28.28;
+    // loads: v = vt0 + 2 n U_T ln(exp(sqrt(i / i_s)) - 1) on each side,
+    // summed tail i_sum
+    real slope_p = 39.21e-3;
+    real slope_n = 39.21e-3;
+    real vt0_p = 0.6127;
+    real vt0_n = 0.6127;
+    real log_is_p = -12.74;             // ln of i_s in A
+    real log_is_n = -12.74;
     real i_sum = 209.4e-9;
 
     // ramp, from vref: volts per period with cmp low and with cmp high,
@@ -62,10 +66,15 @@ module row_analog #(
     real release_step = 0.15e-3;
     real turn_step = -0.48e-3;
 
-    // comparator: offset of the trip point, delays in ns from the crossing
+    // comparator: offset of the trip point, delays in ns from the crossing.
+    // The rise delay is a table over outp - outn at the crossing when the
+    // fit gives one, and delay_rise otherwise.
     real cmp_offset = -0.88e-3;
     real delay_rise = 2045.0;
     real delay_fall = 1976.0;
+    real delay_level [DELAY_POINTS];
+    real delay_time [DELAY_POINTS];
+    int  delay_points = 0;
 
     real stored_a [N][2][4];
     real stored_w [N][2][4];
@@ -76,6 +85,8 @@ module row_analog #(
     real ramp;
     real margin [N];
     real last_rise_ns [N];
+    real last_cross_ns [N];
+    real cross_level [N];
     real next_step;
     real last_ns;
 
@@ -119,6 +130,8 @@ module row_analog #(
             else if (name == "slope_n")       slope_n = value;
             else if (name == "log_is_p")      log_is_p = value;
             else if (name == "log_is_n")      log_is_n = value;
+            else if (name == "vt0_p")         vt0_p = value;
+            else if (name == "vt0_n")         vt0_n = value;
             else if (name == "i_sum")         i_sum = value;
             else if (name == "fall")          fall = value;
             else if (name == "rise")          rise = value;
@@ -138,10 +151,24 @@ module row_analog #(
             else if (stem == "beta")          beta[unit] = value;
             else if (stem == "offset_a")      offset_a[unit] = value;
             else if (stem == "offset_w")      offset_w[unit] = value;
+            else if (stem == "delay_level" || stem == "delay_time") begin
+                if (stem == "delay_level")
+                    delay_level[unit] = value;
+                else
+                    delay_time[unit] = value;
+                if (unit >= delay_points)
+                    delay_points = unit + 1;
+            end
             else $fatal(1, "model: unknown parameter %s", name);
         end
         $fclose(file);
     endtask
+
+    // Voltage of a diode-connected load at a current
+    function automatic real load_volts(input real current, input real slope, input real vt0,
+                                       input real log_is);
+        return vt0 + 2.0 * slope * $ln($exp($sqrt(current / $exp(log_is))) - 1.0);
+    endfunction
 
     // Sum one column's four products into its loads
     function automatic void settle_loads(input int column);
@@ -150,8 +177,22 @@ module row_analog #(
         for (int k = 0; k < 4; k++)
             delta += i_tail[k] * $tanh(alpha[k] * (node_a[column][k] - offset_a[k]))
                                * $tanh(beta[k] * (node_w[column][k] - offset_w[k]));
-        outp[column] = slope_p * ($ln(0.5 * (i_sum + delta)) - log_is_p);
-        outn[column] = slope_n * ($ln(0.5 * (i_sum - delta)) - log_is_n);
+        outp[column] = load_volts(0.5 * (i_sum + delta), slope_p, vt0_p, log_is_p);
+        outn[column] = load_volts(0.5 * (i_sum - delta), slope_n, vt0_n, log_is_n);
+    endfunction
+
+    // Rise delay at a summing-line difference, linear between the table's
+    // points and held beyond its ends
+    function automatic real rise_delay(input real level);
+        if (delay_points == 0)
+            return delay_rise;
+        if (level <= delay_level[0])
+            return delay_time[0];
+        for (int k = 1; k < delay_points; k++)
+            if (level <= delay_level[k])
+                return delay_time[k - 1] + (delay_time[k] - delay_time[k - 1])
+                       * (level - delay_level[k - 1]) / (delay_level[k] - delay_level[k - 1]);
+        return delay_time[delay_points - 1];
     endfunction
 
     // Each comparator trips where the ramp's fall below vref equals its
@@ -191,6 +232,9 @@ module row_analog #(
         string path;
         if ($value$plusargs("parameters=%s", path))
             read_parameters(path);
+        for (int k = 1; k < delay_points; k++)
+            if (!(delay_level[k] > delay_level[k - 1]))
+                $fatal(1, "model: the rise delay table is not in rising order");
         reading_a = 1'b0;
         reading_b = 1'b0;
         resetting = 1'b1;
@@ -207,6 +251,8 @@ module row_analog #(
             end
             pending[c] = 0;
             last_rise_ns[c] = 0.0;
+            last_cross_ns[c] = 0.0;
+            cross_level[c] = 0.0;
             settle_loads(c);
             margin[c] = trip_margin(c);
             above[c] = margin[c] > 0.0;
@@ -298,7 +344,12 @@ module row_analog #(
                     fraction = (previous == margin[c]) ? 1.0 : margin[c] / (margin[c] - previous);
                     crossed = $realtime - fraction * elapsed;
                     above[c] = margin[c] > 0.0;
-                    schedule(c, crossed + (above[c] ? delay_rise : delay_fall), above[c]);
+                    if (above[c]) begin
+                        last_cross_ns[c] = crossed;
+                        cross_level[c] = outp[c] - outn[c];
+                        schedule(c, crossed + rise_delay(cross_level[c]), 1'b1);
+                    end else
+                        schedule(c, crossed + delay_fall, 1'b0);
                 end
             end
 

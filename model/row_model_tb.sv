@@ -117,25 +117,39 @@ module row_model_tb;
         end
     end
 
+    // Note the clock edge that starts each frame's phase 0
+    real frame_start_ns = 0.0;
+    always @(control.phase)
+        if (control.phase == 0)
+            frame_start_ns = $realtime;
+
     // Record each column's calibration and every result with its
-    // unquantised code. The first clock edge that sees cmp high counts, so
-    // the crossing sits up to one period before it and the mean of that
-    // span is code - 0.5.
+    // unquantised code, and the times of its comparator's rise and of the
+    // ramp's last upward crossing of its trip point, in periods from phase 0,
+    // with outp - outn at that crossing. The first clock edge that sees cmp
+    // high counts, so the rise sits up to one period before it and the mean
+    // of that span is code - 0.5.
     real edge_ns;
     real late;
     always @(posedge clk) begin
         if (rst_n && control.calibration_frame && control.phase == RESULT_PHASE)
             for (int c = 0; c < N; c++)
-                $fdisplay(output_file, "calibration %0d %0d %0d %0d", c,
-                          $signed(code[5*c +: 5]), overflow[c], $signed(trim[5*c +: 5]));
+                $fdisplay(output_file, "calibration %0d %0d %0d %0d %.6f %.6f %.9e", c,
+                          $signed(code[5*c +: 5]), overflow[c], $signed(trim[5*c +: 5]),
+                          (analog.last_rise_ns[c] - frame_start_ns) / PERIOD_NS,
+                          (analog.last_cross_ns[c] - frame_start_ns) / PERIOD_NS,
+                          analog.cross_level[c]);
         if (valid) begin
             for (int c = 0; c < N; c++) begin
                 edge_ns = analog.last_rise_ns[c];
                 late = PERIOD_NS * $ceil((edge_ns - PERIOD_NS / 2) / PERIOD_NS)
                        + PERIOD_NS / 2 - edge_ns;
-                $fdisplay(output_file, "result %0d %0d %0d %0d %.6f", results, c,
+                $fdisplay(output_file, "result %0d %0d %0d %0d %.6f %.6f %.6f %.9e", results, c,
                           $signed(code[5*c +: 5]), overflow[c],
-                          $itor($signed(code[5*c +: 5])) + 0.5 - late / PERIOD_NS);
+                          $itor($signed(code[5*c +: 5])) + 0.5 - late / PERIOD_NS,
+                          (edge_ns - frame_start_ns) / PERIOD_NS,
+                          (analog.last_cross_ns[c] - frame_start_ns) / PERIOD_NS,
+                          analog.cross_level[c]);
             end
             results++;
             if (results == frames) begin

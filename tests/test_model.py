@@ -6,27 +6,34 @@ import numpy as np
 import pytest
 
 from akasha import blockfit, model, modelrun, rowmodel
-from akasha.fitting import FitError, crossings, levenberg_marquardt, line
+from akasha.fitting import FitError, crossings, least_squares_fit, line
 from akasha.kernels import KERNELS
 
 
 def test_line_and_load_fit_known_answer():
-    current = np.geomspace(2e-9, 40e-9, 20)
-    volts = 0.04 * (np.log(current) + 28.0)
-    slope, log_is = blockfit.fit_load(current, volts)
-    assert slope == pytest.approx(0.04)
-    assert log_is == pytest.approx(-28.0)
+    current = np.geomspace(20e-9, 200e-9, 40)
+    volts = blockfit.load_volts(current, 0.039, 0.61, -12.7)
+    slope, vt0, log_is = blockfit.fit_load(current, volts)
+    assert slope == pytest.approx(0.039, rel=1e-5)
+    assert vt0 == pytest.approx(0.61, abs=1e-6)
+    assert log_is == pytest.approx(-12.7, abs=1e-4)
+    assert blockfit.load_current(volts, slope, vt0, log_is) == pytest.approx(current, rel=1e-6)
+    # weak inversion: 39 mV a neper
+    assert blockfit.load_volts(2e-9, slope, vt0, log_is) - blockfit.load_volts(
+        2e-9 / math.e, slope, vt0, log_is) == pytest.approx(0.039, rel=2e-2)
     with pytest.raises(FitError):
         blockfit.fit_load(current, -volts)
     with pytest.raises(FitError):
         line([1.0, 1.0], [2.0, 3.0])
 
 
-def test_levenberg_marquardt_recovers_an_exponential():
+def test_least_squares_recovers_an_exponential():
     x = np.linspace(0, 2, 30)
-    p, rms = levenberg_marquardt(lambda p: p[0] * np.exp(-p[1] * x) - 3 * np.exp(-1.5 * x), [1.0, 1.0])
+    p, rms = least_squares_fit(lambda p: p[0] * np.exp(-p[1] * x) - 3 * np.exp(-1.5 * x), [1.0, 1.0])
     assert p == pytest.approx([3.0, 1.5], rel=1e-6)
     assert rms < 1e-9
+    with pytest.raises(FitError):
+        least_squares_fit(lambda p: np.full(3, np.nan), [1.0])
 
 
 def test_multiplier_fit_recovers_its_parameters():
@@ -160,13 +167,20 @@ def test_model_at_its_typical_fit(tmp_path):
 
 def test_row_results_must_be_whole(tmp_path):
     path = tmp_path / "row_results.txt"
-    lines = ["calibration 0 -2 0 -2", "calibration 1 -3 0 -3",
-             "result 0 0 1 0 1.4", "result 0 1 -5 0 -4.6", "result 1 0 12 1 12.5", "result 1 1 0 0 0.2"]
+    lines = ["calibration 0 -2 0 -2 64.5 60.8 1e-4", "calibration 1 -3 0 -3 63.5 59.8 -2e-4",
+             "result 0 0 1 0 1.4 67.9 64.2 5.0e-3", "result 0 1 -5 0 -4.6 61.9 58.2 -6.0e-3",
+             "result 1 0 12 1 12.5 78.9 75.2 1.6e-2", "result 1 1 0 0 0.2 66.7 63.0 0.0"]
     path.write_text("\n".join(lines) + "\n")
     run = modelrun.read_row_results(path, 2, 2)
     assert [item[2] for item in run.calibrations] == [-2, -3]
+    assert [item[3] for item in run.calibrations] == [64.5, 63.5]
     assert [[item.code for item in frame] for frame in run.frames] == [[1, -5], [12, 0]]
+    assert [[item.rise for item in frame] for frame in run.frames] == [[67.9, 61.9], [78.9, 66.7]]
+    assert run.frames[0][1].cross == 58.2 and run.frames[1][0].level == 1.6e-2
     assert run.frames[1][0].overflow
+    path.write_text("\n".join(lines[:2] + [lines[2].rsplit(" ", 1)[0]] + lines[3:]) + "\n")
+    with pytest.raises(modelrun.ModelError):
+        modelrun.read_row_results(path, 2, 2)
     with pytest.raises(modelrun.ModelError):
         modelrun.read_row_results(path, 3, 2)
     path.write_text("\n".join(lines[:1] + lines[2:]) + "\n")

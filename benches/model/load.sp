@@ -25,10 +25,11 @@ Cwvbc vbc 0 20f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* sweep across the 80 to 130 nA that each side carries in use
 echo "load: current swept into each side"
-dc ip 2n 40n 1n
+dc ip 20n 200n 2n
 wrdata load_p.txt v(outp)
-dc in 2n 40n 1n
+dc in 20n 200n 2n
 wrdata load_n.txt v(outn)
 .endc
 .end

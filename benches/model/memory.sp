@@ -29,19 +29,22 @@ Rw3 w3_src w_in3 10k
 * written in phases 61 to 95 of one frame, precharged in phase 0 and read
 * in phases 2 to 98 of the next. Every gate that leads to a storage or read
 * node is closed at time zero, so that the operating point defines them all.
-Vwr_a wr_a 0 PWL(0 {vdd} 36.5u {vdd} 36.505u 0)
-Vwr_b wr_b 0 PWL(0 {vdd} 1.5u {vdd} 1.505u 0)
-Vpre pre 0 PWL(0 {vdd} 1.5u {vdd} 1.505u 0 40.5u 0 40.505u {vdd} 41.5u {vdd} 41.505u 0)
-Vrd_a rd_a 0 PWL(0 0 42.5u 0 42.505u {vdd} 139.5u {vdd} 139.505u 0)
+* The controls pass through the bridges that the column bench's control
+* drives through, because the pedestals follow the drivers' edges.
+Vwr_a wr_a_src 0 PWL(0 {vdd} 36.5u {vdd} 36.505u 0)
+Vwr_b wr_b_src 0 PWL(0 {vdd} 1.5u {vdd} 1.505u 0)
+Vpre pre_src 0 PWL(0 {vdd} 1.5u {vdd} 1.505u 0 40.5u 0 40.505u {vdd} 41.5u {vdd} 41.505u 0)
+Vrd_a rd_a_src 0 PWL(0 0 42.5u 0 42.505u {vdd} 139.5u {vdd} 139.505u 0)
+acontrol_in [wr_a_src wr_b_src pre_src rd_a_src] [wr_a_d wr_b_d pre_d rd_a_d] control_in
+.model control_in adc_bridge in_low={vdd/2} in_high={vdd/2}
+acontrol_out [wr_a_d wr_b_d pre_d rd_a_d] [wr_a wr_b pre rd_a] control_out
+.model control_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n
 Voff off 0 0
 Xdrv wr_a wr_b rd_a off pre off off write_a write_a_b write_b write_b_b
 + read_a read_a_b read_b read_b_b precharge precharge_b reset reset_b down vdd 0 drivers
 
 Xcore a_in0 a_in1 a_in2 a_in3 w_in0 w_in1 w_in2 w_in3 vcm_a vcm_w outp outn vbp vbc
 + write_a write_a_b write_b write_b_b read_a read_a_b read_b read_b_b precharge precharge_b vdd 0 core
-
-* estimated wire loads of the column
-.include $ROOT/benches/wire_loads.spice
 
 .control
 set num_threads=1

@@ -75,7 +75,8 @@ fixed seeds.
 | LSB spread, 30 samples (ramp_lsb_mismatch, own row) | 0.03 | 0.017 | | | extracted blocks |
 | Logic power of the routed control, N = 1 (logic_power) | 4 uW | 1.97 | | | routed netlist, gate-level activity |
 | Analog plus logic power (power goal) | 4 uW | 3.27 | | | extracted blocks and routed netlist |
-| Model against transistors on the kernels (model_agreement, missed at tt) | 1 LSB | 1.5 | 1.0 | 0 | model and extracted blocks |
+| Model against transistors on the kernels (model_agreement) | 1 LSB | 0 | 0 | 0 | model and extracted blocks |
+| Model's comparator rise against the transistors' (model_timing_error, own row, missed) | 0.03 period | 0.105 | 0.095 | 0.159 | model and extracted blocks |
 | Integral nonlinearity, stretch (model_inl) | 0.75 LSB | 0.44 | 0.37 | 0.61 | model |
 | Span of the fitted model (model_span, own row) | 18 to 30 codes | 25 | 27 | 25 | model |
 | Failures of the logic testbench (logic_bench) | 0 | 0 | | | RTL and model |
@@ -109,8 +110,12 @@ fitted at each corner from block decks of the same netlists, and the flow
 times its routed netlist at its own slow and fast Liberty corners. With the
 converter drawn, the comparator's rise delay in the column is about 3.7 us,
 and the offset sigma rose from 1.76 to 2.36 LSB, which meets its row and
-misses the stretch row (not investigated further). The model reads one code apart from the transistors
-on each kernel at tt, so model_agreement is missed there and listed in
+misses the stretch row (not investigated further). The model's codes equal
+the transistors' on every conversion at the three corners but the overrange
+conversion at ss_cold (-15 against -14). Its comparator
+rise is within 0.012 period of theirs on the calibration and zero
+conversions, and up to 0.159 period early on the overrange conversion, so
+the project's own row of 0.03 period is missed and listed in
 `signoff/pending` (see doc/design_notes.rst). What is not met yet is listed
 in `signoff/pending`, which CI prints. Runs at the crossings of the ranges
 and the power-up run are made with `make crossings` and `make powerup`,
