@@ -72,7 +72,7 @@ noise: layout
 	signoff sim signoff/crossings/datasheet.toml noise --corner tt,ss_cold,ff_hot
 
 # Make the datasheet's plots in doc/ from their own runs, outside CI.
-# model_agreement is missed at tt and listed in signoff/pending, so make goes
+# model_timing_error is missed and listed in signoff/pending, so make goes
 # on past the model run's exit and the plot reads its records.
 plots: cosim layout layout-png
 	signoff sim signoff/akasha_column.toml intermod --corner tt

@@ -402,6 +402,13 @@ def timing_errors(model_run, rises):
     return {name: ours - theirs for name, ours, theirs in zip(names, model_rises, rises)}
 
 
+def worst_timing_error(errors):
+    """Largest timing error of either sign, in periods."""
+    if not errors:
+        raise BenchError("no timing error to judge")
+    return max(abs(value) for value in errors.values())
+
+
 def kernel_conversions():
     return [tuple(entry.activations) + tuple(entry.weights) for entry in KERNELS]
 
@@ -487,7 +494,7 @@ def main(argv=None):
             errors = timing_errors(kernels, transistor_rises(vectors))
             say("model rise less the transistors', in periods: "
                 + ", ".join(f"{name} {value:+.3f}" for name, value in errors.items()))
-            print_figure("timing_error_periods", max(abs(value) for value in errors.values()))
+            print_figure("timing_error_periods", worst_timing_error(errors))
             with open(folder / "conversions.txt", "w") as stream:
                 stream.write("name sum model transistors\n")
                 for entry in KERNELS:

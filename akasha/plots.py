@@ -380,7 +380,7 @@ def plot_transfer(run, out):
     axes.legend(fontsize=8, loc="upper left")
     axes.grid(alpha=0.3)
     caption = (f"Run: model bench at {command_run_text(run)}, model fitted from block decks "
-               f"of the extracted core and schematic bias, ramp and comparator; transistor "
+               f"of the extracted core, bias, ramp, comparator and drivers; transistor "
                f"conversions from the same bench, {shown_path(run)}")
     return save(plt, figure, out, "Transfer curve", caption)
 

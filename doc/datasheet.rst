@@ -306,23 +306,30 @@ same corner. Mismatch rows use fixed seeds.
      -
      -
      - extracted and routed
-   * - Model against transistors on the kernels (model_agreement, missed at tt)
+   * - Model against transistors on the kernels (model_agreement)
      - 1 LSB
-     - 1.5
-     - 1.0
      - 0
+     - 0
+     - 0
+     - model and extracted
+   * - Model's comparator rise against the transistors' (model_timing_error,
+       own row, missed)
+     - 0.03 period
+     - 0.105
+     - 0.095
+     - 0.159
      - model and extracted
    * - Integral nonlinearity, stretch (model_inl)
      - 0.75 LSB
-     - 0.44
-     - 0.37
-     - 0.61
+     - 0.19
+     - 0.24
+     - 0.24
      - model
    * - Span of the fitted model (model_span, own row)
      - 18 to 30 codes
      - 25
-     - 27
-     - 25
+     - 26
+     - 24
      - model
    * - Failures of the logic testbench (logic_bench)
      - 0
@@ -392,8 +399,9 @@ the hold figure is the removal check of the synchronised reset at the fast
 corner. The offset's stretch row (1.5 LSB), met by the column's earlier
 single-pair comparator, is missed since the second input pair was added (see
 doc/design_notes.rst), and the offset sigma rose from 1.76 to 2.36 LSB with
-the converter drawn. model_agreement is missed at tt and listed in
-signoff/pending (see "Open items"). Every drawn block also passes the
+the converter drawn. model_timing_error, the project's own row on the
+model's timing, is missed and listed in signoff/pending (see "Open items").
+Every drawn block also passes the
 KLayout and Magic design rules with no error and matches its schematic in
 LVS (``signoff run signoff/core.toml`` and the other blocks' configurations,
 see "Layout").
@@ -660,13 +668,17 @@ ss_cold with fixed seeds).
      -
 
 Crosstalk is the move of column 0's comparator rise between frames 1 and 2,
-in clock periods, taken from the comparator's output waveform. Each
-comparator's first stage is clamped by a diode, so no pair device leaves
-saturation after a trip and the moving tails do not reach the shared ramp.
-The coupling proved far weaker than planned: the schematic row reads under
-0.02 LSB, and the drawn row about 0.1 LSB at tt, from a path not yet found
-(see "The row macro"). The row without one clamp reads 0.059 LSB (see the
-design notes).
+in clock periods, taken from the comparator's output waveform. The
+schematic row reads under 0.02 LSB and the drawn row about 0.1 LSB at tt.
+It follows the other columns' comparators: in the row run at tt their state
+at the ramp's release and their edges move the ramp against vref by 0.15 to
+0.38 mV, and the held column crosses 0.11 mV higher in the frame where they
+sit at -4. Runs with the extraction edited rule out the comparator's wiring
+to the ramp and the decoupling of vref as the path (see the design notes).
+Each comparator's first stage is clamped by a diode, which cuts its
+recovery after a trip from 5.3 to 3.6 us at tt on the drawn block, for
+0.6 us more rise delay that the calibration removes. The row without one
+clamp reads 0.059 LSB.
 
 Power a column at tt is 0.91 uW of analog power (the row bench's supply
 power over five frames, divided by four) and 0.85 uW of logic (the routed
@@ -742,7 +754,7 @@ two-point correction from its own two conversions.
 
 In the image run of ``make image`` (row model fitted at tt on the drawn
 converter, 2026-12-22) every column's zero conversion reads 0 and its +4
-conversion 12, every column trims 0, and no partial sum overflows.
+conversion 13, every column trims -1, and no partial sum overflows.
 
 .. list-table::
    :header-rows: 1
@@ -753,20 +765,20 @@ conversion 12, every column trims 0, and no partial sum overflows.
      - RMS error (LSB)
    * - Sobel
      - 392
-     - 1.80
-     - 0.61
+     - 1.20
+     - 0.54
    * - Laplacian
      - 392
-     - 1.20
-     - 0.48
+     - 1.05
+     - 0.51
    * - steered to 30 degrees
      - 196
-     - 1.84
-     - 0.55
+     - 1.00
+     - 0.46
    * - all
      - 980
-     - 1.84
-     - 0.55
+     - 1.20
+     - 0.51
 
 These are model figures. The rounding of a code alone gives up to 0.5 LSB
 and about 0.29 LSB rms. Through the column model on the schematic converter
@@ -954,14 +966,17 @@ own rows, and the macros pass the LEF check. ``signoff run`` ends in SIGNOFF
 OPEN on ``signoff/akasha_column.toml`` and ``signoff/row.toml``, each on
 items listed in ``signoff/pending``, which CI prints:
 
-* model_agreement is missed at tt (1.5 LSB against 1 LSB) on the drawn
-  converter. The model's raw zero conversion falls 0.12 period from the
-  transistors', whose zero sits 0.09 period before a clock edge, so the two
-  calibrate one code apart and each kernel rounds one code apart. Two
-  attempts are recorded in doc/design_notes.rst.
+* model_timing_error, the project's own row of 0.03 period on the model's
+  comparator rise against the transistors', reads 0.105, 0.095 and 0.159
+  period at tt, ss_cold and ff_hot after three recorded attempts. The
+  calibration and zero conversions agree within 0.012 period, and the
+  overrange and negative full-scale conversions rise early, from the
+  memory's read levels (see doc/design_notes.rst). model_agreement is met
+  at every corner.
 * The planted fault that leaves one column's first-stage clamp out is not
-  caught by the crosstalk row, because the coupling that the clamp removes
-  is far below the row's limit.
+  caught by the crosstalk row, because the clamp does not carry the
+  crosstalk. No fault on the path that does is planted, because that path
+  is not proven.
 * No layout slip was found that LVS passes and only an extracted row
   catches, so none is planted (see doc/design_notes.rst).
 

@@ -564,6 +564,39 @@ moves no figure of a nominal run, because the kit's mismatch model does not
 depend on a device's drawn neighbours. The layout fault that is planted,
 the mirror's stage1 tap drawn on XMlb's source strip, is caught by LVS.
 
+Crosstalk of the drawn row
+--------------------------
+
+The row reads 0.100 LSB of crosstalk at tt (``signoff sim signoff/row.toml
+row --corner tt``), against under 0.02 LSB on the schematic converter. In
+that run the ramp less vref of frame 2, where the other three columns sit
+at -4, stands against frame 1, where they sit at +4, 0.15 mV higher just
+after the release, 0.24 mV lower after the other columns' comparators fall
+near phase 28, 0.38 mV higher after they rise near phase 52, and 0.11 mV
+higher when the held column crosses near phase 62. The other columns'
+comparators are high through the reset of frame 2 and low through that of
+frame 1, so the release step, as well as each edge, follows them.
+
+Hand runs of the same deck with its extraction edited, not kept, ruled out
+the wiring in the comparator and the decoupling of vref as the path: the
+comparator's wiring from the diode line and from the tail to the ramp
+removed (0.107 LSB), 10 fF more from the diode line to the ramp
+(0.082 LSB), vref's decoupling capacitor removed (0.096 LSB) or drawn at
+15 by 15 um (0.103 LSB). The ramp pair's two devices at twice their width
+read 0.140 LSB (and four conversions overflow, because the pair's gain
+moves against the sum pair's), so the ramp pair's own channel and gate
+charge carries part of it, though not in proportion to its area. No
+drawing slip on that path was found that the layout can take without
+moving the quad, so no fault is planted on it.
+
+A full-swing line beside the ramp does reach the codes when it switches
+inside the count window in some frames only. The write lines switch in
+phase 61 of every other frame, so column bench hand runs with 2 and 5 fF
+from write_a to the ramp read the Laplacian at 4 and 2 (5 without) and
+0.95 and 1.95 LSB of kernel error at tt. The column macro runs its ramp
+and vref up the left between vss lines and its control lines up the right,
+so no slip of one route that brings them together was drawn.
+
 Model agreement on the drawn converter
 --------------------------------------
 

@@ -202,3 +202,86 @@ def test_row_model_keeps_its_columns_apart(tmp_path):
     assert len({item[2] for item in run.calibrations}) == 1
     mapped = rowmodel.corrected_columns(run.frames, run.frames)
     assert all(abs(value - code) < 1e-9 for column in mapped for _, value, code in column)
+
+
+def square_cmp(time, edges, vdd=1.8):
+    """A comparator output that rises and falls at the given (rise, fall) times."""
+    level = np.zeros_like(time)
+    for rise, fall in edges:
+        level[(time >= rise) & (time < fall)] = vdd
+    return level
+
+
+def test_transistor_rises_take_the_last_rise_of_each_rise():
+    start, frame = model.COLUMN_START, blockfit.FRAME
+    time = np.arange(0, start + 8 * frame, 10e-9)
+    # a negative sum rises once in the reset (phase 4), then after the turn
+    wanted = [66.2, 66.3, 78.9, 53.1, 60.4, 70.1, 72.6, 52.0]
+    edges = []
+    for number, phase in enumerate(wanted):
+        origin = start + number * frame
+        edges.append((origin + 4e-6, origin + 20e-6))
+        edges.append((origin + phase * 1e-6, origin + 95e-6))
+    vectors = {"time": time, "v(cmp)": square_cmp(time, edges), "v(vdd)": np.full_like(time, 1.8)}
+    assert model.transistor_rises(vectors) == pytest.approx(wanted, abs=0.02)
+    with pytest.raises(model.BenchError):
+        model.transistor_rises({"time": time, "v(vdd)": vectors["v(vdd)"]})
+    flat = dict(vectors, **{"v(cmp)": square_cmp(time, edges[:5])})
+    with pytest.raises(model.BenchError):
+        model.transistor_rises(flat)
+
+
+def test_timing_errors_are_the_model_less_the_transistors():
+    result = modelrun.Result
+    run = modelrun.ModelRun(0, False, 0, 66.0, 62.0,
+                            [result(0, False, 0.0, 66.0 + k / 100, 0.0, 0.0) for k in range(7)])
+    rises = [66.1] + [66.0] * 7
+    errors = model.timing_errors(run, rises)
+    assert errors["calibration"] == pytest.approx(-0.1)
+    assert errors["overrange"] == pytest.approx(0.06)
+    with pytest.raises(model.BenchError):
+        model.timing_errors(run, rises[:-1])
+    assert model.worst_timing_error({"a": 0.02, "b": -0.15, "c": 0.1}) == pytest.approx(0.15)
+    assert model.worst_timing_error({"a": 0.15, "b": -0.02, "c": -0.1}) == pytest.approx(0.15)
+    with pytest.raises(model.BenchError):
+        model.worst_timing_error({})
+
+
+def test_ramp_frames_are_cut_and_moved_to_the_fitted_frame():
+    time = np.arange(0, blockfit.RAMP_FIRST_FRAME + 8 * blockfit.FRAME, 50e-9)
+    cmp = square_cmp(time, [(blockfit.RAMP_FIRST_FRAME + k * blockfit.FRAME + (60 + k) * 1e-6,
+                             blockfit.RAMP_FIRST_FRAME + k * blockfit.FRAME + 95e-6) for k in range(8)])
+    record = {"time": time, "v(cmp)": cmp}
+    frames = blockfit.ramp_frames(record)
+    assert len(frames) == len(blockfit.RAMP_SUMS)
+    for number, frame in enumerate(frames, 1):
+        assert frame["time"][0] == pytest.approx(blockfit.RAMP_FRAME_START, abs=60e-9)
+        rise = blockfit.last_rise(frame["time"], frame["v(cmp)"], 1.8)
+        assert (rise - blockfit.RAMP_FRAME_START) / 1e-6 == pytest.approx(60 + number, abs=0.05)
+    with pytest.raises(FitError):
+        blockfit.ramp_frames({"time": time[time < 600e-6], "v(cmp)": cmp[time < 600e-6]})
+    with pytest.raises(FitError):
+        blockfit.last_rise(frames[0]["time"], np.zeros_like(frames[0]["time"]), 1.8)
+
+
+def test_rise_delay_table_moves_each_rise_by_its_delay(tmp_path):
+    image = modelrun.build(tmp_path)
+    conversions = model.kernel_conversions()
+    table = {f"delay_level{k}": level for k, level in enumerate((-0.02, 0.0, 0.02))}
+    early = dict(table, **{f"delay_time{k}": 2000.0 for k in range(3)})
+    late = dict(table, delay_time0=2500.0, delay_time1=2500.0, delay_time2=2500.0)
+    first = modelrun.run(image, early, conversions, tmp_path, "early")
+    second = modelrun.run(image, late, conversions, tmp_path, "late")
+    assert second.calibration_rise - first.calibration_rise == pytest.approx(0.5, abs=1e-4)
+    for one, other in zip(first.results, second.results):
+        assert other.rise - one.rise == pytest.approx(0.5, abs=1e-4)
+        assert other.cross == pytest.approx(one.cross, abs=1e-4)
+    # a delay that grows with the level moves positive sums more than negative ones
+    sloped = dict(table, delay_time0=2000.0, delay_time1=2000.0, delay_time2=2600.0)
+    third = modelrun.run(image, sloped, conversions, tmp_path, "sloped")
+    full = [entry.name for entry in KERNELS].index("full")
+    negfull = [entry.name for entry in KERNELS].index("negfull")
+    assert third.results[full].rise - first.results[full].rise > 0.3
+    assert third.results[negfull].rise == pytest.approx(first.results[negfull].rise, abs=1e-4)
+    with pytest.raises(modelrun.ModelError):
+        modelrun.run(image, dict(early, delay_level2=-0.03), conversions, tmp_path, "unordered")

@@ -77,8 +77,8 @@ fixed seeds.
 | Analog plus logic power (power goal) | 4 uW | 3.27 | | | extracted blocks and routed netlist |
 | Model against transistors on the kernels (model_agreement) | 1 LSB | 0 | 0 | 0 | model and extracted blocks |
 | Model's comparator rise against the transistors' (model_timing_error, own row, missed) | 0.03 period | 0.105 | 0.095 | 0.159 | model and extracted blocks |
-| Integral nonlinearity, stretch (model_inl) | 0.75 LSB | 0.44 | 0.37 | 0.61 | model |
-| Span of the fitted model (model_span, own row) | 18 to 30 codes | 25 | 27 | 25 | model |
+| Integral nonlinearity, stretch (model_inl) | 0.75 LSB | 0.19 | 0.24 | 0.24 | model |
+| Span of the fitted model (model_span, own row) | 18 to 30 codes | 25 | 26 | 24 | model |
 | Failures of the logic testbench (logic_bench) | 0 | 0 | | | RTL and model |
 | Unknown outputs after reset in Icarus (logic_reset) | 0 | 0 | | | RTL |
 | Routing and DRC violations (flow_violations) | 0 | 0 | | | routed netlist |
@@ -240,8 +240,12 @@ full scale.
 
 Crosstalk is the move of column 0's comparator rise between frames 1 and 2,
 in clock periods, read from the comparator's output waveform. On the drawn
-converter it is about five times the schematic's (0.019 LSB at tt), and its
-path has not been found. With mismatch, the trims of the three samples are
+converter it is about five times the schematic's (0.019 LSB at tt). It
+follows the other columns' comparators, whose state at the ramp's release
+and whose edges move the ramp against vref by 0.15 to 0.38 mV in the row
+run at tt. Runs with the extraction edited rule out the comparator's wiring
+to the ramp and the decoupling of vref, and the ramp pair at twice its
+width raises it to 0.140 LSB (doc/design_notes.rst). With mismatch, the trims of the three samples are
 1, 1, -4, 1; -1, 1, -1, 4; and 0, -2, 0, 2, and one zero conversion reads 1
 in each of two samples. The analog power a column is the row bench's supply
 power over five frames divided by four (0.74 uW at ss_cold and 1.33 uW at
@@ -251,7 +255,10 @@ and reads 1.0 LSB, at its limit.
 
 The planted fault that leaves one column's first-stage clamp out moves the
 crosstalk figure to 0.059 LSB, not past its limit, and stands in
-`signoff/pending` (see doc/design_notes.rst).
+`signoff/pending`. The clamp stays because it cuts the comparator's
+recovery after a trip from 5.3 to 3.6 us at tt, for 0.6 us more rise delay
+that the calibration removes (hand runs on the drawn block, see
+doc/design_notes.rst).
 
 ## Getting started
 
@@ -427,5 +434,5 @@ and the check named below must fail on that copy.
 | One of the ramp's two reference diode units deleted, in the schematic and the layout | tests/faults/ramp_reference_unit_dropped.patch | model_span in signoff/akasha_column.toml, from the model bench without its transistor column (the fitted model's span halves, while ramp_fall still reads about 1 LSB) |
 | The first stage of the cmp synchroniser removed | tests/faults/synchroniser_stage_dropped.patch | logic_bench in signoff/akasha_column.toml (20 cases fail) |
 | A count clock gate's enable missing the last detect phase | tests/faults/count_gate_phase_dropped.patch | logic_bench in signoff/akasha_column.toml (16 cases fail) |
-| Column 1's first-stage clamp left out in the row | tests/faults/row_clamp_dropped.patch | not caught: row_crosstalk_typical in signoff/row.toml reads 0.0066 LSB against 0.25, listed in signoff/pending |
+| Column 1's first-stage clamp left out in the row | tests/faults/row_clamp_dropped.patch | not caught: row_crosstalk_typical in signoff/row.toml reads 0.059 LSB against 0.25, listed in signoff/pending |
 | The comparator mirror's stage1 tap drawn on XMlb's source strip | tests/faults/comparator_mirror_tap_on_source.patch | LVS in signoff/comparator.toml |
