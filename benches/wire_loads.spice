@@ -1,6 +1,7 @@
 * Estimated wire loads of the column's control and bias lines
-* Used by the block decks of the model, which wire the column's blocks
-* themselves. The drawn column macro holds the real wires.
+* Used by the power split bench, which wires the column's blocks itself.
+* The model's block decks carry none, as the column bench carries none, and
+* the drawn column macro holds the real wires.
 Cwwa write_a 0 20f
 Cwwab write_a_b 0 20f
 Cwwb write_b 0 20f

@@ -635,7 +635,10 @@ the deck and the column.
 The ramp deck is now the column itself without its control (attempt 3):
 eight frames, the first to settle and seven at sums from -4.4 to +4.4, with
 the operands driven onto the read nodes and the ramp controls passed
-through the same bridges as the column bench's. The model runs the deck's
+through the same bridges as the column bench's. The ramp deck, the row's
+ramp deck and the memory deck carry no estimated wire loads any more,
+because the column and row benches that the model is compared with carry
+none between their blocks. The model runs the deck's
 frames with its memory taken out, and the comparator's rise delay becomes a
 table over outp - outn at the crossing: the deck's rise less the model's
 own crossing. The delay so takes up what the ramp's equations leave out at

@@ -31,7 +31,7 @@ Rw3 w_src w_in3 10k
 * edges at 0.5 us + n us and phase 0 of frame k at 10.5 us + k * 100 us:
 * reset until phase 10, down in phases 10 to 35, the rise, and reset again
 * from phase 93. Frame 0's reset finds the ramp high and dumps that charge
-* into vref, so that every later frame starts as in the column.
+* into vref, so that every later frame starts as in the row.
 * The controls pass through the bridges that the column bench's control
 * drives through, because the step at the turn follows the edge that the
 * source's steering devices see and the time steps taken across it.
