@@ -45,6 +45,8 @@ row: cosim layout
 crossings: cosim layout
 	-signoff sim signoff/akasha_column.toml column intermod droop --corner ff_hot --at vdd=1.71
 	-signoff sim signoff/crossings/crossings.toml column intermod droop --corner ss_cold_caplow,ff_hot_caphigh
+	signoff sim signoff/crossings/column_grid.toml column
+	-signoff sim signoff/crossings/row_hot.toml row --corner tt_hot_caphigh_lowvdd,ss_hot_caphigh,ff_hot_caphigh_lowvdd
 
 # Ramp supply and reference from zero at ss_cold with rst_n released as vdd
 # is valid, outside CI, and compare the trim with a later calibration

@@ -154,6 +154,12 @@ def figures(calibration, conversions):
     results += [(f"code_{name}", codes[name]) for name in codes]
     results += [(f"overflow_{name}", float(overflow[name]))
                 for name in overflow]
+
+    # Overflows of the conversions within the full scales
+    in_range = [name for name in overflow
+                if abs(kernel(name).total) <= kernel("full").total]
+    results.append(("overflow_in_range",
+                    float(sum(overflow[name] for name in in_range))))
     reasons = []
     nan = float("nan")
 

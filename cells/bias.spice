@@ -45,11 +45,26 @@ XMca vcm_a vcm_a vcm_w vcm_w sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58
 * that the kick of a precharge has settled before the count
 XMs3 vcm_a vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ramp reference, 6 nA, three long units in series for matching, their
-* width trimmed to hold the LSB at tt
-XMs5 s5 vbn s6 vss sky130_fd_pr__nfet_01v8 w=1.88 l=20 ad=0.545 as=0.545 pd=4.34 ps=4.34
-XMs6 s6 vbn s7 vss sky130_fd_pr__nfet_01v8 w=1.88 l=20 ad=0.545 as=0.545 pd=4.34 ps=4.34
-XMs7 s7 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.88 l=20 ad=0.545 as=0.545 pd=4.34 ps=4.34
+* ramp reference, 6.4 nA
+* Sixteen reference units in series, so that its ratio to iref is a count of
+* units. A channel length of its own would move that ratio by 15% over 0 to
+* 70 C, while the core's full scale holds.
+XMu1 s5 vbn u1 vss sky130_fd_pr__nfet_01v8 w=1.86 l=2 ad=0.539 as=0.539 pd=4.3 ps=4.3
+XMu2 u1 vbn u2 vss sky130_fd_pr__nfet_01v8 w=1.86 l=2 ad=0.539 as=0.539 pd=4.3 ps=4.3
+XMu3 u2 vbn u3 vss sky130_fd_pr__nfet_01v8 w=1.86 l=2 ad=0.539 as=0.539 pd=4.3 ps=4.3
+XMu4 u3 vbn u4 vss sky130_fd_pr__nfet_01v8 w=1.86 l=2 ad=0.539 as=0.539 pd=4.3 ps=4.3
+XMu5 u4 vbn u5 vss sky130_fd_pr__nfet_01v8 w=1.86 l=2 ad=0.539 as=0.539 pd=4.3 ps=4.3
+XMu6 u5 vbn u6 vss sky130_fd_pr__nfet_01v8 w=1.86 l=2 ad=0.539 as=0.539 pd=4.3 ps=4.3
+XMu7 u6 vbn u7 vss sky130_fd_pr__nfet_01v8 w=1.86 l=2 ad=0.539 as=0.539 pd=4.3 ps=4.3
+XMu8 u7 vbn u8 vss sky130_fd_pr__nfet_01v8 w=1.86 l=2 ad=0.539 as=0.539 pd=4.3 ps=4.3
+XMu9 u8 vbn u9 vss sky130_fd_pr__nfet_01v8 w=1.86 l=2 ad=0.539 as=0.539 pd=4.3 ps=4.3
+XMu10 u9 vbn u10 vss sky130_fd_pr__nfet_01v8 w=1.86 l=2 ad=0.539 as=0.539 pd=4.3 ps=4.3
+XMu11 u10 vbn u11 vss sky130_fd_pr__nfet_01v8 w=1.86 l=2 ad=0.539 as=0.539 pd=4.3 ps=4.3
+XMu12 u11 vbn u12 vss sky130_fd_pr__nfet_01v8 w=1.86 l=2 ad=0.539 as=0.539 pd=4.3 ps=4.3
+XMu13 u12 vbn u13 vss sky130_fd_pr__nfet_01v8 w=1.86 l=2 ad=0.539 as=0.539 pd=4.3 ps=4.3
+XMu14 u13 vbn u14 vss sky130_fd_pr__nfet_01v8 w=1.86 l=2 ad=0.539 as=0.539 pd=4.3 ps=4.3
+XMu15 u14 vbn u15 vss sky130_fd_pr__nfet_01v8 w=1.86 l=2 ad=0.539 as=0.539 pd=4.3 ps=4.3
+XMu16 u15 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.86 l=2 ad=0.539 as=0.539 pd=4.3 ps=4.3
 XMs5c iramp iref s5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * row reference: a replica tail into one unit of the summing load, the

@@ -5,7 +5,7 @@
 * (2/20, 40 um2). Near weak inversion only threshold mismatch sets a ratio,
 * so area buys matching, and the ratios are counts of units.
 
-* reference diode, two units for the 6 nA from the bias
+* reference diode, two units for the 6.4 nA from the bias
 XMp0a iramp iramp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMp0b iramp iramp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -1,16 +1,233 @@
 Crossing runs
 =============
 
-The column, intermod and droop benches were run once outside CI at the
-crossings that the specification's ranges allow, with the two commands of
-``make crossings`` on 2026-12-22, on the drawn converter: every block (core,
-bias, ramp, comparator and drivers) simulated from its extracted layout.
-Slow and cold is the ss_cold corner of every CI run. Fast and hot at low
-supply is ff_hot with vdd set to 1.71 V. Passives against transistors are two
-corners of ``signoff/crossings/crossings.toml``: ss transistors at 1.71 V and
-0 C with low resistors and capacitors (ss_cold_caplow), and ff transistors
-at 1.89 V and 70 C with high resistors and capacitors (ff_hot_caphigh). The
-droop bench runs at 70 C at every corner. The column bench also ran its 5
+The whole column was run once outside CI at every crossing of the
+specification's ranges: tt, ss and ff transistors, 1.71 and 1.89 V, 0 and
+70 C, each with high and with low resistors and capacitors. The run is the
+last command of ``make crossings`` (``signoff sim
+signoff/crossings/column_grid.toml column``, 2026-12-23), with every block
+(core, bias, ramp, comparator and drivers) simulated from its extracted
+layout. No conversion overflowed, the -4.4 conversion included, and the
+calibrated zero read 0 in every run. The span is 20 to 27 codes. It follows
+the MIM corner (20 to 22 codes with low R and C, 25 to 27 with high) and
+moves by at most one code between 0 and 70 C. Two of these crossings, ss and
+ff at 1.71 V and 70 C with high R and C, are the corners of
+``signoff/column_hot.toml``, which CI runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Transistors
+     - vdd
+     - Temperature
+     - R and C
+     - Trim
+     - Codes full, negfull, overrange
+     - span_codes
+     - kernel_error_lsb
+   * - tt
+     - 1.71 V
+     - 0 C
+     - high
+     - 1
+     - 13, -14, -15
+     - 27
+     - 0.47
+   * - tt
+     - 1.71 V
+     - 0 C
+     - low
+     - 1
+     - 11, -11, -12
+     - 22
+     - 0.33
+   * - tt
+     - 1.71 V
+     - 70 C
+     - high
+     - 0
+     - 14, -13, -14
+     - 27
+     - 0.95
+   * - tt
+     - 1.71 V
+     - 70 C
+     - low
+     - 1
+     - 10, -11, -12
+     - 21
+     - 0.75
+   * - tt
+     - 1.89 V
+     - 0 C
+     - high
+     - 0
+     - 13, -13, -14
+     - 26
+     - 0.47
+   * - tt
+     - 1.89 V
+     - 0 C
+     - low
+     - 0
+     - 11, -10, -11
+     - 21
+     - 0.68
+   * - tt
+     - 1.89 V
+     - 70 C
+     - high
+     - 0
+     - 13, -13, -15
+     - 26
+     - 0.55
+   * - tt
+     - 1.89 V
+     - 70 C
+     - low
+     - 0
+     - 10, -11, -11
+     - 21
+     - 0.75
+   * - ss
+     - 1.71 V
+     - 0 C
+     - high
+     - 2
+     - 13, -14, -15
+     - 27
+     - 0.47
+   * - ss
+     - 1.71 V
+     - 0 C
+     - low
+     - 2
+     - 11, -11, -12
+     - 22
+     - 0.33
+   * - ss
+     - 1.71 V
+     - 70 C
+     - high
+     - 1
+     - 14, -13, -15
+     - 27
+     - 0.48
+   * - ss
+     - 1.71 V
+     - 70 C
+     - low
+     - 2
+     - 10, -11, -12
+     - 21
+     - 0.75
+   * - ss
+     - 1.89 V
+     - 0 C
+     - high
+     - 1
+     - 13, -13, -14
+     - 26
+     - 0.95
+   * - ss
+     - 1.89 V
+     - 0 C
+     - low
+     - 1
+     - 11, -11, -11
+     - 22
+     - 0.68
+   * - ss
+     - 1.89 V
+     - 70 C
+     - high
+     - 1
+     - 13, -14, -15
+     - 27
+     - 0.55
+   * - ss
+     - 1.89 V
+     - 70 C
+     - low
+     - 1
+     - 11, -11, -12
+     - 22
+     - 0.33
+   * - ff
+     - 1.71 V
+     - 0 C
+     - high
+     - 0
+     - 13, -13, -15
+     - 26
+     - 0.55
+   * - ff
+     - 1.71 V
+     - 0 C
+     - low
+     - 0
+     - 11, -11, -11
+     - 22
+     - 0.33
+   * - ff
+     - 1.71 V
+     - 70 C
+     - high
+     - -1
+     - 13, -12, -14
+     - 25
+     - 0.95
+   * - ff
+     - 1.71 V
+     - 70 C
+     - low
+     - 0
+     - 10, -11, -11
+     - 21
+     - 0.75
+   * - ff
+     - 1.89 V
+     - 0 C
+     - high
+     - -1
+     - 13, -13, -14
+     - 26
+     - 0.47
+   * - ff
+     - 1.89 V
+     - 0 C
+     - low
+     - -1
+     - 11, -10, -11
+     - 21
+     - 0.68
+   * - ff
+     - 1.89 V
+     - 70 C
+     - high
+     - -1
+     - 12, -13, -14
+     - 25
+     - 0.90
+   * - ff
+     - 1.89 V
+     - 70 C
+     - low
+     - -1
+     - 10, -10, -11
+     - 20
+     - 0.50
+
+Benches with mismatch at three crossings
+----------------------------------------
+
+The column, intermod and droop benches were also run at three crossings with
+the first two commands of ``make crossings`` on 2026-12-23, every block
+extracted: ff_hot with vdd set to 1.71 V, and two corners of
+``signoff/crossings/crossings.toml``, ss transistors at 1.71 V and 0 C with
+low resistors and capacitors (ss_cold_caplow), and ff transistors at 1.89 V
+and 70 C with high resistors and capacitors (ff_hot_caphigh). The droop
+bench runs at 70 C at every corner. The column bench also ran its 5
 mismatch samples at each crossing. The offset bench was not run at the
 crossings, because its row is a mismatch statistic at tt.
 
@@ -22,29 +239,29 @@ crossings, because its row is a mismatch statistic at tt.
      - ss_cold_caplow
      - ff_hot_caphigh
    * - span_codes
-     - 25
-     - 22
-     - 31
-   * - calibration code, then codes zero, full, negfull
-     - 0, then 0, 12, -13
-     - 2, then 0, 11, -11
-     - -1, then 0, 15, -16
-   * - codes Sobel, Laplacian, steered, overrange
-     - -6, 4, 6, -14
-     - -5, 4, 5, -11
-     - -7, 5, 7, -16 with overflow
-   * - kernel_error_lsb
-     - 0.90
-     - 0.33
-     - 0.63
-   * - span_codes over 5 mismatch samples
-     - 24 to 25
      - 21
-     - 30 to 31
+     - 22
+     - 25
+   * - calibration code, then codes zero, full, negfull
+     - 0, then 0, 10, -11
+     - 2, then 0, 11, -11
+     - -1, then 0, 12, -13
+   * - codes Sobel, Laplacian, steered, overrange
+     - -5, 3, 5, -11
+     - -5, 4, 5, -12
+     - -6, 4, 6, -14
+   * - kernel_error_lsb
+     - 0.75
+     - 0.33
+     - 0.90
+   * - span_codes over 5 mismatch samples
+     - 20 to 22
+     - 21 to 23
+     - 24 to 26
    * - kernel_error_lsb over 5 mismatch samples
-     - 0.41 to 1.53
-     - 0.33 to 0.88
-     - 0.38 to 1.02
+     - 0.33 to 1.34
+     - 0.59 to 1.10
+     - 0.53 to 1.95
    * - spur_dbc
      - -41.2
      - -38.9
@@ -54,23 +271,27 @@ crossings, because its row is a mismatch statistic at tt.
      - 0.006
      - 0.028
    * - analog_power_uw
-     - 1.38
+     - 1.37
      - 1.08
-     - 1.75
+     - 1.73
 
-Every conversion latched with the right sign, and the calibrated zero read 0
-in every run and sample. The span follows the MIM corner. At
-ff_hot_caphigh it is 31 codes on nominal devices and 30 to 31 with
-mismatch, one over the 30 of function_corners, and the overrange conversion
-(-4.4) overflows at -16, on nominal devices and in some samples. Neither
-row is judged at this crossing, which lies outside the specification's
-corners, but the span leaves no room there. The drawn ramp's LSB is 4 to 5%
-below its schematic's, partly because Magic counts metal4 over metal3 across
-the MIM capacitor on top of the capacitor itself, so the drawn span is
-larger than the schematic's 29. At ss_cold_caplow the span is 21 to 22
-codes, three or four above the 18 of function_corners. The rows held to tt
+Every conversion latched with the right sign, no conversion overflowed, and
+the calibrated zero read 0 in every run and sample. The rows held to tt
 alone (function_typical, kernels_typical) are printed at these corners too
 and are not judged there.
+
+Row of four hot with high passives
+----------------------------------
+
+The row bench was run at tt, ss and ff transistors, 1.71 V and 70 C with
+high resistors and capacitors, with the last command of ``make crossings``
+(``signoff sim signoff/crossings/row_hot.toml row``, 2026-12-23, every block
+extracted), and with 3 mismatch samples at each. Every column's span is
+26 to 28 codes on nominal devices and 24 to 29 in the samples, no conversion
+overflowed, the largest calibrated zero code is 1, the worst kernel error is
+0.55 LSB on nominal devices and 2.38 LSB in one sample at tt, and the
+crosstalk is 0.094 to 0.189 LSB. Every row of ``signoff/row.toml`` that the
+bench feeds was met at these corners.
 
 Power-up with a power-on reset
 ------------------------------
@@ -181,5 +402,6 @@ that converter the worst kernel error with mismatch at the crossings was
 overflowed. In CI (``signoff run signoff/akasha_column.toml``)
 kernels_mismatch read 0.41 to 1.41 LSB at ss_cold, against 0.80 to 2.41
 before, and the extracted offset sigma was 1.22 LSB, against 1.29 before.
-The finding is closed, and on the drawn converter the crossings give at
-most 1.53 LSB (the table at the top of this page).
+The finding is closed, and on the present converter the three crossings
+with mismatch give at most 1.95 LSB (section "Benches with mismatch at three
+crossings").

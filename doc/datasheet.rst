@@ -53,14 +53,14 @@ and its code appears with valid high for one period in phase 95, whatever
 the trim. The code is held until the next one.
 
 The code is the dot product scaled by the converter, with zero at code 0. At
-tt a summed input of +4 reads +12 and -4 reads -12. For a dot product in
+tt a summed input of +4 reads +12 and -4 reads -11. For a dot product in
 normalised units, correct the code with your column's own zero and
 full-scale conversions, as the specification does: the estimated sum is
 4 (c - c_0) / (c_fs - c_0).
 
 Overflow is set with code +15 when the comparator never trips in the count
 window, and with code -16 when it stays high through the window. Inputs
-within -4.4 to +4 never overflow at the three corners.
+within -4.4 to +4 never overflow anywhere in the operating conditions.
 
 Reset and calibration
 ---------------------
@@ -208,15 +208,21 @@ Operating conditions
      - 1 MHz
 
 ss_cold is ss transistors with high resistors and capacitors, and ff_hot is ff
-transistors with low ones. The crossings of these ranges (fast and hot at
-1.71 V, slow transistors with fast passives and the reverse) were run once
-outside CI and are recorded in doc/crossing_runs.rst.
+transistors with low ones. The whole column was also run once outside CI at
+all 24 crossings of tt, ss and ff transistors, 1.71 and 1.89 V, 0 and 70 C,
+and high or low resistors and capacitors (doc/crossing_runs.rst). The span
+between the full-scale conversions is 20 to 27 codes there, and no
+conversion from -4.4 to +4 overflows. The LSB follows the MIM capacitors'
+corner by about 12% each way, while temperature moves the span by at most
+one code. CI runs the whole column at ss and at ff, 1.71 V and 70 C with
+high resistors and capacitors (``signoff/column_hot.toml``), where the LSB
+is smallest against the full scale.
 
 Performance
 -----------
 
 Every figure below comes from one run of ``signoff run
-signoff/akasha_column.toml`` on this tree (2026-12-22), unless its row names
+signoff/akasha_column.toml`` on this tree (2026-12-23), unless its row names
 another run. "Extracted" means that every block (core, bias, ramp,
 comparator and drivers) was simulated from its extracted layout, joined by
 the column's schematic without wire loads between the blocks. "Schematic"
@@ -236,43 +242,43 @@ same corner. Mismatch rows use fixed seeds.
      - Source
    * - Span between the full-scale conversions, typical (function_typical)
      - 22 to 28 codes
-     - 25
+     - 23
      -
      -
      - extracted
    * - Span, every corner (function_corners)
      - 18 to 30 codes
-     - 25
-     - 26
-     - 24
+     - 23
+     - 27
+     - 20
      - extracted
    * - Span with mismatch, 5 samples (function_mismatch)
      - 18 to 30 codes
      -
-     - 26
+     - 26 to 28
      -
      - extracted
    * - Worst kernel error, typical (kernels_typical)
      - 1.5 LSB
-     - 0.95
+     - 0.80
      -
      -
      - extracted
    * - Worst kernel error, every corner (kernels_corners)
      - 2.5 LSB
-     - 0.95
+     - 0.80
      - 0.48
-     - 0.41
+     - 0.50
      - extracted
    * - Worst kernel error with mismatch, 5 samples (kernels_mismatch)
      - 2.5 LSB
      -
-     - 0.55 to 0.95
+     - 0.52 to 1.48
      -
      - extracted
    * - Output offset sigma, 30 samples (offset_sigma, and its stretch row)
      - 3 LSB (stretch 1.5 LSB)
-     - 2.36 (stretch missed)
+     - 1.71 (stretch missed)
      -
      -
      - extracted
@@ -315,21 +321,21 @@ same corner. Mismatch rows use fixed seeds.
    * - Model's comparator rise against the transistors' (model_timing_error,
        own row, missed)
      - 0.03 period
-     - 0.105
-     - 0.095
-     - 0.159
+     - 0.093
+     - 0.104
+     - 0.129
      - model and extracted
    * - Integral nonlinearity, stretch (model_inl)
      - 0.75 LSB
-     - 0.19
-     - 0.24
-     - 0.24
+     - 0.18
+     - 0.25
+     - 0.27
      - model
    * - Span of the fitted model (model_span, own row)
      - 18 to 30 codes
-     - 25
-     - 26
-     - 24
+     - 23
+     - 27
+     - 20
      - model
    * - Failures of the logic testbench (logic_bench)
      - 0
@@ -369,19 +375,19 @@ same corner. Mismatch rows use fixed seeds.
      - extracted
    * - Ramp fall per down period (ramp_fall, own row)
      - 0.9 to 1.1 LSB
-     - 0.997
+     - 0.996
      - 0.999
-     - 0.993
+     - 0.991
      - extracted
    * - Sigma of the ramp fall, 30 samples (ramp_fall_mismatch, own row)
      - 0.03 LSB
-     - 0.024
+     - 0.023
      -
      -
      - extracted
    * - LSB spread, 30 samples (ramp_lsb_mismatch, own row)
      - 0.03
-     - 0.017
+     - 0.023
      -
      -
      - extracted
@@ -398,8 +404,7 @@ figure is the 10 ns bound on cmp into the first synchroniser register, and
 the hold figure is the removal check of the synchronised reset at the fast
 corner. The offset's stretch row (1.5 LSB), met by the column's earlier
 single-pair comparator, is missed since the second input pair was added (see
-doc/design_notes.rst), and the offset sigma rose from 1.76 to 2.36 LSB with
-the converter drawn. model_timing_error, the project's own row on the
+doc/design_notes.rst). model_timing_error, the project's own row on the
 model's timing, is missed and listed in signoff/pending (see "Open items").
 Every drawn block also passes the
 KLayout and Magic design rules with no error and matches its schematic in
@@ -429,19 +434,19 @@ frame:
      - 0
    * - full scale
      - 4
-     - 13
-     - 13
      - 12
+     - 13
+     - 10
    * - negative full scale
      - -4
-     - -12
-     - -13
-     - -12
+     - -11
+     - -14
+     - -10
    * - Sobel partial sum
      - -1.7
      - -5
      - -6
-     - -5
+     - -4
    * - Laplacian partial sum
      - 1.4
      - 5
@@ -449,14 +454,14 @@ frame:
      - 4
    * - steered to 30 degrees
      - 1.862
-     - 7
      - 6
      - 6
+     - 5
    * - overrange
      - -4.4
-     - -13
-     - -14
-     - -13
+     - -12
+     - -15
+     - -11
 
 Power
 -----
@@ -618,7 +623,7 @@ five frames rotate zero, both full scales and the kernels through the
 columns, so that every column has its own correction points. Column 0 holds
 zero in frames 1 and 2, while the other three sit at positive and then at
 negative full scale. These figures come from one run of ``signoff run
-signoff/row.toml`` (2026-12-22, every block extracted, mismatch samples at
+signoff/row.toml`` (2026-12-23, every block extracted, mismatch samples at
 ss_cold with fixed seeds).
 
 .. list-table::
@@ -632,21 +637,21 @@ ss_cold with fixed seeds).
      - ss_cold, 3 samples
    * - span of every column
      - 18 to 30 codes
-     - 26
-     - 27
-     - 25 to 26
-     - 25 to 29
+     - 24 to 25
+     - 27 to 28
+     - 21 to 22
+     - 25 to 28
    * - worst kernel error of any column
      - 1.5 LSB at tt, 2.5 LSB
-     - 0.95
+     - 0.80
      - 0.55
-     - 0.90
-     - 1.95
+     - 0.75
+     - 1.80
    * - largest calibrated zero code
      - 1 code
      - 0
      - 1
-     - 1
+     - 0
      - 1
    * - conversions with overflow
      - 0
@@ -657,14 +662,14 @@ ss_cold with fixed seeds).
    * - crosstalk
      - 0.25 LSB
      - 0.100
-     - 0.116
-     - 0.062
-     - 0.110 to 0.151
+     - 0.131
+     - 0.088
+     - 0.083 to 0.097
    * - analog power a column
      -
      - 0.91 uW
      - 0.74 uW
-     - 1.33 uW
+     - 1.31 uW
      -
 
 Crosstalk is the move of column 0's comparator rise between frames 1 and 2,
@@ -753,8 +758,8 @@ column, and each column's codes are compared with numpy's sums after the
 two-point correction from its own two conversions.
 
 In the image run of ``make image`` (row model fitted at tt on the drawn
-converter, 2026-12-22) every column's zero conversion reads 0 and its +4
-conversion 13, every column trims -1, and no partial sum overflows.
+converter, 2026-12-23) every column's zero conversion reads 0 and its +4
+conversion 12, every column trims -1, and no partial sum overflows.
 
 .. list-table::
    :header-rows: 1
@@ -766,18 +771,18 @@ conversion 13, every column trims -1, and no partial sum overflows.
    * - Sobel
      - 392
      - 1.20
-     - 0.54
+     - 0.49
    * - Laplacian
      - 392
-     - 1.05
+     - 1.00
      - 0.51
    * - steered to 30 degrees
      - 196
-     - 1.00
-     - 0.46
+     - 1.44
+     - 0.53
    * - all
      - 980
-     - 1.20
+     - 1.44
      - 0.51
 
 These are model figures. The rounding of a code alone gives up to 0.5 LSB
@@ -794,7 +799,8 @@ its own configuration in ``signoff/``, whose run checks DRC in KLayout's deck
 and Magic's full rules, LVS, extraction, and one row on the block alone at
 the three corners. The whole column and the row are simulated from these
 extracted blocks. The figures in the table come from ``signoff run
-signoff/BLOCK.toml`` on each block (2026-12-22, this tree, SIGNOFF PASS),
+signoff/BLOCK.toml`` on each block (2026-12-22, and 2026-12-23 for the
+bias, this tree, SIGNOFF PASS),
 on the extracted layouts.
 
 .. list-table::
@@ -812,7 +818,7 @@ on the extracted layouts.
      - 100.0 x 67.4
      - 16-unit reference array common-centroid with the units that copy it,
        dummies at the array's ends, PMOS mirror pairs side by side
-     - bias_ramp_sink 6.02 / 6.54 / 5.39 nA (4.0 to 8.2)
+     - bias_ramp_sink 6.42 / 6.39 / 6.47 nA (4.0 to 8.2)
    * - comparator
      - 76.0 x 74.9
      - the two input pairs as one common-centroid quad of split devices with
@@ -880,7 +886,7 @@ DRC, LVS (873 devices), extraction and the LEF view, and the row's crosstalk
 on the extracted macro alone with the row bench.
 
 The macros' own rows, from ``signoff run signoff/column.toml`` and
-``signoff run signoff/row4.toml`` (2026-12-22, both SIGNOFF PASS), on the
+``signoff run signoff/row4.toml`` (2026-12-23, both SIGNOFF PASS), on the
 extracted macros with their drawn wires:
 
 .. list-table::
@@ -893,23 +899,23 @@ extracted macros with their drawn wires:
      - ff_hot
    * - column_span (column macro)
      - 18 to 30 codes
-     - 25
-     - 27
      - 24
+     - 28
+     - 20
    * - column_kernels (column macro)
      - 2.5 LSB
-     - 0.95
+     - 0.80
      - 0.48
-     - 0.41
+     - 0.50
    * - row crosstalk (row macro)
      - 0.25 LSB
-     - 0.097
-     - 0.132
-     - 0.062
+     - 0.102
+     - 0.133
+     - 0.074
 
-In the same row macro runs every column's span is 26 or 27 codes, the worst
-kernel error 0.95, 0.55 and 0.90 LSB, and the analog power 0.93, 0.75 and
-1.35 uW a column. The drawn row's crosstalk is about 0.07 LSB above its
+In the same row macro runs every column's span is 24 or 25 codes at tt, 28
+or 29 at ss_cold and 21 or 22 at ff_hot, the worst kernel error 0.80, 1.48
+and 0.75 LSB, and the analog power 0.93, 0.75 and 1.34 uW a column. The drawn row's crosstalk is about 0.07 LSB above its
 schematic's at tt (0.015 LSB), and its path has not been found: the cmp
 outputs couple to no shared line, column 0's nets couple to the other
 columns by 7 aF, and moving the couplings of iramp, vbn and iref to vss
@@ -967,8 +973,9 @@ OPEN on ``signoff/akasha_column.toml`` and ``signoff/row.toml``, each on
 items listed in ``signoff/pending``, which CI prints:
 
 * model_timing_error, the project's own row of 0.03 period on the model's
-  comparator rise against the transistors', reads 0.105, 0.095 and 0.159
-  period at tt, ss_cold and ff_hot after three recorded attempts. The
+  comparator rise against the transistors', reads 0.093, 0.104 and 0.129
+  period at tt, ss_cold and ff_hot. Three recorded attempts reached 0.105,
+  0.095 and 0.159 period on the earlier ramp reference. The
   calibration and zero conversions agree within 0.012 period, and the
   overrange and negative full-scale conversions rise early, from the
   memory's read levels (see doc/design_notes.rst). model_agreement is met
@@ -979,18 +986,18 @@ items listed in ``signoff/pending``, which CI prints:
   is not proven.
 * No layout slip was found that LVS passes and only an extracted row
   catches, so none is planted (see doc/design_notes.rst).
+* row_model_agreement, the row model against its own transistor row at tt,
+  reads 1.85 LSB against 1. The transistors convert +4 to 12 in three
+  columns, where the model's 12.58 rounds to 13, and the model reads every
+  negative full scale one code high, as it did when the row read 1.0 on the
+  earlier ramp reference (listed in signoff/pending).
 
 Keep in mind:
 
-* The offset sigma (2.36 LSB) meets its row and misses the stretch row of
+* The offset sigma (1.71 LSB) meets its row and misses the stretch row of
   1.5 LSB.
-* row_model_agreement meets its row at its limit (1.0 LSB).
 * The noise figures and the power split by block were made before the
   converter was drawn, and the noise leaves out the ramp.
-* At ff transistors with high resistors and capacitors (ff_hot_caphigh, a
-  crossing outside the specification's corners) the span reads 31 codes, one
-  over the 30 of function_corners, and the overrange conversion overflows
-  (see doc/crossing_runs.rst).
 * The column macro is 198.8 um wide, 16 um wider than the core, because
   about 22 lines pass beside the comparator and the bias.
 * The drawn row's crosstalk is about 0.07 LSB above its schematic's, from a

@@ -684,3 +684,40 @@ residual on the full-weight sweeps grows to 0.04 mV at full scale, adds
 scale are the worst. Cutting the comparator's delay would not help, since
 the zero conversion is already within 0.012 period. The row stays listed
 in signoff/pending with its best figures, 0.105, 0.095 and 0.159 period.
+
+Positive full scale clipped hot with high capacitors
+----------------------------------------------------
+
+The ramp reference was three 1.88/20 units in series, mirrored from the
+reference array of 1.86/2 units. The ratio of two channel lengths in weak
+inversion follows their threshold difference over nU_T, so the ramp current
+fell 15.6% from 0 to 70 C (6.46 to 5.45 nA at tt, bias bench on the
+schematic), while a multiplier tail fell 2.4% and the core's full scale held.
+The LSB then fell with temperature on top of the high MIM corner. The whole
+column at ss and at ff, 1.71 V, 70 C, with high R and C
+(``signoff sim signoff/column_hot.toml column``, extracted blocks) read +15
+with overflow on the positive full-scale conversion, with -16 and -15 at
+negative full scale. The locked corners pair cold with high capacitors and
+hot with low ones, where the two effects cancel, so no CI row saw it.
+
+The ramp reference is now sixteen of the array's own units in series, so its
+ratio to iref is a count of units. Its current rises 1.0% from 0 to 70 C at
+every process corner (schematic), and the extracted bias gives 6.42, 6.39
+and 6.47 nA at tt, ss_cold and ff_hot. Sixteen units rather than seventeen
+(6.05 nA) centre the span between the crossings, because the LSB still
+follows the MIM corner by about 12% each way. The same runs now read +14 and
++13 at positive full scale with spans of 27 and 25 codes, and the 24
+crossings of ``signoff/crossings/column_grid.toml`` give 20 to 27 codes with
+no overflow, the -4.4 conversion included (doc/crossing_runs.rst). This was
+the first attempt.
+
+The row model's agreement with its own transistor row at tt moved from 1.0
+to 1.85 LSB with this change (``signoff run signoff/row.toml``). Its errors
+did not change: on the earlier reference the model already read every
+negative full scale one code high and column 0's zero in frame 2 one code
+low (``signoff sim signoff/row.toml row_model --corner tt`` on that tree).
+The agreement held there only because every column's full scale matched.
+Now the transistors convert +4 in columns 1 to 3 of frame 1 to 12, while
+the model's 12.58 rounds to 13, so the two-point correction of those columns
+maps the negative full scales 1.85 codes apart. The row stays listed in
+signoff/pending.

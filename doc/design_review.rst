@@ -11,8 +11,9 @@ the logic, which gave R17 to R24. Drawing the converter, the bias and the
 drivers and assembling the column and the row as macros gave L1 to L7. The
 drawn converter and the row were then read as netlists, layout pictures and
 waveforms, and the amended plan for half-period timing, a row counter and a
-quiet supply was read once more, which gave R25 to R37. Rows that name a
-later step are not built yet.
+quiet supply was read once more, which gave R25 to R37. A run of the whole
+column hot at 1.71 V with high passives gave L8. Rows that name a later step
+are not built yet.
 Each row gives the failing case, its severity, the fix as built
 (or the reason for none) and the test or run that covers it. "Column bench"
 means ``signoff run signoff/akasha_column.toml``, which runs
@@ -440,3 +441,10 @@ block was drawn and on its extracted layout after.
        overrange conversion 0.095 to 0.159, from the memory's read levels.
      - timing_error_periods at three corners, listed in signoff/pending
        against 0.03 period.
+   * - L8
+     - Positive full scale overflowed at 70 C and 1.71 V with high R and C,
+       because the ramp reference's long units lost 15.6% of current over
+       temperature.
+     - serious
+     - Ramp reference built of sixteen reference-array units in series.
+     - column_hot_overflow in signoff/column_hot.toml.

@@ -116,14 +116,37 @@ proc bias_stack {stack index direction} {
     via1 [expr {$c + $spine}] $pad
 }
 
-# Draw one long unit of the ramp sink across the array
-proc bias_ramp_unit {name index} {
+# Draw one row of the ramp reference's units in series, first to last
+# from left to right when direction is 1, with their gates on the vbn spines
+proc bias_ramp_row {names index direction} {
     global bias bias_nfet
     set y [bias_row $index]
     set c $bias(array_x)
-    device $name $bias_nfet $c $y w 1.88 l 20 nf 1 guard 0 topc 1 botc 0
-    set pad [expr {$y + [pad_y $bias_nfet 1.88]}]
-    set spine [expr {1.5 * $bias(unit_pitch) + [sd_x 2]}]
+    set p $bias(unit_pitch)
+    set sd [sd_x 2]
+    set count [llength $names]
+    set xs {}
+    set k 0
+    foreach name $names {
+        set x [expr {$c + $direction * ($k - ($count - 1) / 2.0) * $p}]
+        device $name $bias_nfet $x $y w 1.86 l 2 nf 1 guard 0 topc 1 botc 0
+        lappend xs $x
+        incr k
+    }
+    for {set k 0} {$k < $count - 1} {incr k} {
+        bias_bridge [expr {[lindex $xs $k] + $direction * $sd}] \
+            [expr {[lindex $xs [expr {$k + 1}]] - $direction * $sd}] $y 0.6
+    }
+
+    # Take both ends out to the chain on metal2 beside the array
+    set chain [sd_x 20]
+    bias_bridge [expr {[lindex $xs 0] - $direction * $sd}] [expr {$c - $direction * $chain}] $y 0.15
+    bias_bridge [expr {[lindex $xs end] + $direction * $sd}] [expr {$c + $direction * $chain}] $y 0.15
+
+    set pad [expr {$y + [pad_y $bias_nfet 1.86]}]
+    set reach [expr {($count - 1) / 2.0 * $p}]
+    wire m1 0.23 [expr {$c - $reach}] $pad [expr {$c + $reach}] $pad
+    set spine [expr {1.5 * $p + $sd}]
     via1 [expr {$c - $spine}] $pad
     via1 [expr {$c + $spine}] $pad
 }
@@ -145,12 +168,13 @@ proc draw_bias {} {
     bias_stack 2 6 -1
     bias_stack 1 7 1
 
-    # Place the ramp sink, one unit under, one among and one over the stacks
-    bias_ramp_unit XMs5 1
-    bias_ramp_unit XMs6 4
-    bias_ramp_unit XMs7 8
+    # Place the ramp reference in rows under, among and over the stacks,
+    # from its foot on vss at the left of the top row to its cascode
+    bias_ramp_row {XMu16 XMu15 XMu14 XMu13 XMu12 XMu11} 8 1
+    bias_ramp_row {XMu10 XMu9 XMu8 XMu7 XMu6} 4 -1
+    bias_ramp_row {XMu5 XMu4 XMu3 XMu2 XMu1} 1 1
 
-    # Join the ramp units in series down the sides on metal2
+    # Join the ramp rows in series down the sides on metal2
     set y1 [bias_row 1]
     set y4 [bias_row 4]
     set y8 [bias_row 8]
@@ -162,7 +186,7 @@ proc draw_bias {} {
         wire m2 0.3 $x $from $x $to
     }
 
-    # Tie the ramp sink's foot to the ring
+    # Tie the ramp reference's foot to the ring
     wire m1 0.3 [expr {$c - $bias(ring)}] $y8 [expr {$c - $chain}] $y8
 
     # Place the branch sinks in the middle row between dummies
@@ -221,8 +245,8 @@ proc draw_bias {} {
     }
 
     # Draw the vbn spines, the left one down to the bottom edge
-    wire m2 0.3 [expr {$c - $spine}] 0 [expr {$c - $spine}] [expr {$y8 + [pad_y $bias_nfet 1.88]}]
-    wire m2 0.3 [expr {$c + $spine}] [expr {$y1 + [pad_y $bias_nfet 1.88]}] [expr {$c + $spine}] [expr {$y8 + [pad_y $bias_nfet 1.88]}]
+    wire m2 0.3 [expr {$c - $spine}] 0 [expr {$c - $spine}] [expr {$y8 + [pad_y $bias_nfet 1.86]}]
+    wire m2 0.3 [expr {$c + $spine}] [expr {$y1 + [pad_y $bias_nfet 1.86]}] [expr {$c + $spine}] [expr {$y8 + [pad_y $bias_nfet 1.86]}]
 
     # Take iref and iramp down to the bottom edge
     via1 $iref_x $iref_y

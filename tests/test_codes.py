@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from akasha.codes import DecodeError, decode, find_pulses
+from akasha.codes import DecodeError, decode, figures, find_pulses
 from tests.helpers import CASES, close, run_tool
 from tests.make_cases import KERNEL_OVERFLOW, code_stream
 
@@ -31,6 +31,7 @@ def test_stream_with_kernel_overflow():
         "overflow_zero": 0, "overflow_full": 0, "overflow_negfull": 0,
         "overflow_sobel": 0, "overflow_laplacian": 0, "overflow_steered": 1,
         "code_overrange": -13, "overflow_overrange": 0,
+        "overflow_in_range": 1,
         "span_codes": 25,
         "error_sobel_lsb": abs(-5 - (1 - 3.25 * 1.7)),
         "error_laplacian_lsb": abs(6 - (1 + 3.25 * 1.4)),
@@ -56,13 +57,14 @@ def test_stream_with_negfull_overflow():
         "code_sobel": -6, "code_laplacian": 5, "code_steered": 4,
         "overflow_negfull": 1, "overflow_steered": 0,
         "code_overrange": -16, "overflow_overrange": 1,
+        "overflow_in_range": 1,
         "span_codes": NAN,
         "error_sobel_lsb": 0.9, "error_laplacian_lsb": 0.8,
         "error_steered_lsb": 5.5872 - 4,
         "kernel_error_lsb": 5.5872 - 4,
         "nfs_asymmetry_codes": NAN,
     })
-    assert len(figures) == 23
+    assert len(figures) == 24
     for line in output.splitlines():
         if "=" in line:
             assert line.count(" = ") == 1
@@ -127,3 +129,20 @@ def test_pulse_edges_interpolate():
     time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
     level = np.array([0.0, 0.0, 1.0, 1.0, 0.0])
     assert find_pulses(time, level, np.full(5, 0.25)) == [(1.25, 3.75, True)]
+
+
+def test_overflows_in_range_are_counted():
+    quiet = {"report": lambda text: None}
+    stream = [(0, False), (0, False), (15, True), (-16, True), (-5, False),
+              (4, False), (15, True), (-16, True)]
+    calibration, conversions = decode(code_stream(stream), **quiet)
+    results = dict(figures(calibration, conversions)[0])
+    assert results["overflow_in_range"] == 3
+    assert results["overflow_overrange"] == 1
+
+    # Leave the overrange conversion alone to overflow
+    stream = [(0, False), (0, False), (12, False), (-12, False), (-5, False),
+              (4, False), (6, False), (-16, True)]
+    calibration, conversions = decode(code_stream(stream), **quiet)
+    results = dict(figures(calibration, conversions)[0])
+    assert results["overflow_in_range"] == 0

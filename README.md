@@ -46,7 +46,7 @@ blocks only through kit standard cells.
 ## Results of the column
 
 All figures come from one run of `signoff run signoff/akasha_column.toml`
-(2026-12-22, this tree, SIGNOFF OPEN on one listed item) at the corners tt
+(2026-12-23, this tree, SIGNOFF OPEN on one listed item) at the corners tt
 (1.8 V, 27 C), ss_cold (ss, 1.71 V, 0 C, high R and C) and ff_hot (ff,
 1.89 V, 70 C, low R and C). Every block (core, bias, ramp, comparator and
 drivers) is simulated from its extracted layout, joined by the schematic
@@ -58,27 +58,27 @@ fixed seeds.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| Span between full-scale conversions (function_typical) | 22 to 28 codes at tt | 25 | | | extracted blocks |
-| Span between full-scale conversions (function_corners) | 18 to 30 codes | 25 | 26 | 24 | extracted blocks |
-| Span with mismatch, 5 samples (function_mismatch) | 18 to 30 codes | | 26 | | extracted blocks |
-| Worst kernel error (kernels_typical) | 1.5 LSB at tt | 0.95 | | | extracted blocks |
-| Worst kernel error (kernels_corners) | 2.5 LSB | 0.95 | 0.48 | 0.41 | extracted blocks |
-| Worst kernel error with mismatch, 5 samples (kernels_mismatch) | 2.5 LSB | | 0.55 to 0.95 | | extracted blocks |
-| Output offset sigma, 30 samples (offset_sigma) | 3 LSB | 2.36 | | | extracted blocks |
-| Output offset sigma, stretch (missed) | 1.5 LSB | 2.36 | | | extracted blocks |
+| Span between full-scale conversions (function_typical) | 22 to 28 codes at tt | 23 | | | extracted blocks |
+| Span between full-scale conversions (function_corners) | 18 to 30 codes | 23 | 27 | 20 | extracted blocks |
+| Span with mismatch, 5 samples (function_mismatch) | 18 to 30 codes | | 26 to 28 | | extracted blocks |
+| Worst kernel error (kernels_typical) | 1.5 LSB at tt | 0.80 | | | extracted blocks |
+| Worst kernel error (kernels_corners) | 2.5 LSB | 0.80 | 0.48 | 0.50 | extracted blocks |
+| Worst kernel error with mismatch, 5 samples (kernels_mismatch) | 2.5 LSB | | 0.52 to 1.48 | | extracted blocks |
+| Output offset sigma, 30 samples (offset_sigma) | 3 LSB | 1.71 | | | extracted blocks |
+| Output offset sigma, stretch (missed) | 1.5 LSB | 1.71 | | | extracted blocks |
 | Largest two-tone spur (intermod) | -25 dBc | -39.9 | -38.9 | -41.2 | schematic multiplier, extracted summing-line loads |
 | Droop over 100 us at 70 C (droop) | 2 mV | 0.009 | 0.004 | 0.041 | schematic memory, extracted read-node loads |
 | Analog power at 10,000 results/s (analog_power) | 4 uW | 1.29 | | | extracted blocks |
 | Overflow 10% past negative full scale (overrange_negative, own row) | 0 | 0 | 0 | 0 | extracted blocks |
-| Ramp fall per down period (ramp_fall, own row) | 0.9 to 1.1 LSB | 0.997 | 0.999 | 0.993 | extracted blocks |
-| Sigma of the ramp fall, 30 samples (ramp_fall_mismatch, own row) | 0.03 LSB | 0.024 | | | extracted blocks |
-| LSB spread, 30 samples (ramp_lsb_mismatch, own row) | 0.03 | 0.017 | | | extracted blocks |
+| Ramp fall per down period (ramp_fall, own row) | 0.9 to 1.1 LSB | 0.996 | 0.999 | 0.991 | extracted blocks |
+| Sigma of the ramp fall, 30 samples (ramp_fall_mismatch, own row) | 0.03 LSB | 0.023 | | | extracted blocks |
+| LSB spread, 30 samples (ramp_lsb_mismatch, own row) | 0.03 | 0.023 | | | extracted blocks |
 | Logic power of the routed control, N = 1 (logic_power) | 4 uW | 1.97 | | | routed netlist, gate-level activity |
 | Analog plus logic power (power goal) | 4 uW | 3.27 | | | extracted blocks and routed netlist |
 | Model against transistors on the kernels (model_agreement) | 1 LSB | 0 | 0 | 0 | model and extracted blocks |
-| Model's comparator rise against the transistors' (model_timing_error, own row, missed) | 0.03 period | 0.105 | 0.095 | 0.159 | model and extracted blocks |
-| Integral nonlinearity, stretch (model_inl) | 0.75 LSB | 0.19 | 0.24 | 0.24 | model |
-| Span of the fitted model (model_span, own row) | 18 to 30 codes | 25 | 26 | 24 | model |
+| Model's comparator rise against the transistors' (model_timing_error, own row, missed) | 0.03 period | 0.093 | 0.104 | 0.129 | model and extracted blocks |
+| Integral nonlinearity, stretch (model_inl) | 0.75 LSB | 0.18 | 0.25 | 0.27 | model |
+| Span of the fitted model (model_span, own row) | 18 to 30 codes | 23 | 27 | 20 | model |
 | Failures of the logic testbench (logic_bench) | 0 | 0 | | | RTL and model |
 | Unknown outputs after reset in Icarus (logic_reset) | 0 | 0 | | | RTL |
 | Routing and DRC violations (flow_violations) | 0 | 0 | | | routed netlist |
@@ -94,36 +94,38 @@ Codes of the conversions in the same run, after the calibration frame:
 |---|---|---|---|---|
 | calibration (trim) | 0 | 0 | 2 | -1 |
 | zero | 0 | 0 | 0 | 0 |
-| full scale | 4 | 13 | 13 | 12 |
-| negative full scale | -4 | -12 | -13 | -12 |
-| Sobel partial | -1.7 | -5 | -6 | -5 |
+| full scale | 4 | 12 | 13 | 10 |
+| negative full scale | -4 | -11 | -14 | -10 |
+| Sobel partial | -1.7 | -5 | -6 | -4 |
 | Laplacian partial | 1.4 | 5 | 5 | 4 |
-| steered to 30 degrees | 1.862 | 7 | 6 | 6 |
-| overrange | -4.4 | -13 | -14 | -13 |
+| steered to 30 degrees | 1.862 | 6 | 6 | 5 |
+| overrange | -4.4 | -12 | -15 | -11 |
 
-In the 5 mismatch samples at ss_cold the calibration codes are 2, -2, -1, 2
-and 3, and the zero conversion reads 0 in every one of them.
+In the 5 mismatch samples at ss_cold the calibration codes are 0, 4, 0, 2
+and 1, and the zero conversion reads 0 in every one of them.
 
 Kernel errors are taken after the specification's two-point correction, from
 the zero and positive full-scale conversions of the same run. The model is
 fitted at each corner from block decks of the same netlists, and the flow
-times its routed netlist at its own slow and fast Liberty corners. With the
-converter drawn, the comparator's rise delay in the column is about 3.7 us,
-and the offset sigma rose from 1.76 to 2.36 LSB, which meets its row and
-misses the stretch row (not investigated further). The model's codes equal
-the transistors' on every conversion at the three corners but the overrange
-conversion at ss_cold (-15 against -14). Its comparator
+times its routed netlist at its own slow and fast Liberty corners. The
+comparator's rise delay in the column is about 3.7 us. The offset sigma
+meets its row and misses the stretch row (not investigated further). The
+model's codes equal the transistors' on every conversion at the three
+corners but the overrange conversion at tt (-13 against -12). Its comparator
 rise is within 0.012 period of theirs on the calibration and zero
-conversions, and up to 0.159 period early on the overrange conversion, so
+conversions, and up to 0.129 period early on the overrange conversion, so
 the project's own row of 0.03 period is missed and listed in
 `signoff/pending` (see doc/design_notes.rst). What is not met yet is listed
 in `signoff/pending`, which CI prints. Runs at the crossings of the ranges
 and the power-up run are made with `make crossings` and `make powerup`,
-outside CI, and recorded in `doc/crossing_runs.rst`. On the drawn column the
-span at ff transistors with high resistors and capacitors, a crossing
-outside the specification's corners, reads 31 codes, one over the 30 of
-function_corners, and the overrange conversion overflows there. The
-power-up run was made before the converter was drawn.
+outside CI, and recorded in `doc/crossing_runs.rst`. At all 24 crossings of
+tt, ss and ff transistors, 1.71 and 1.89 V, 0 and 70 C and high or low
+resistors and capacitors the span is 20 to 27 codes, and no conversion from
+-4.4 to +4 overflows. `signoff/column_hot.toml` runs the whole column in CI
+at ss and ff, 1.71 V and 70 C with high resistors and capacitors, where the
+LSB is smallest against the full scale, and its row column_hot_overflow
+holds every conversion from -4 to +4 free of overflow. The power-up run was
+made before the converter was drawn.
 
 ## Layout
 
@@ -138,21 +140,23 @@ this tree, SIGNOFF PASS on each). Figures are from the extracted layouts.
 | Block | Size (um) | Own row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | core | 182.8 x 151.7 | core_full_scale | 12 to 21 mV | 16.9 | 16.9 | 16.7 |
-| bias | 100.0 x 67.4 | bias_ramp_sink | 4.0 to 8.2 nA | 6.02 | 6.54 | 5.39 |
+| bias | 100.0 x 67.4 | bias_ramp_sink | 4.0 to 8.2 nA | 6.42 | 6.39 | 6.47 |
 | comparator | 76.0 x 74.9 | comparator_rise_delay | 1.5 to 3.9 us | 2.47 | 3.06 | 2.04 |
 | ramp | 168.0 x 34.0 | ramp_fall | 0.9 to 1.1 LSB | 0.990 | 1.001 | 0.989 |
 | ramp_row | 264.4 x 44.0 | ramp_row_fall | 0.9 to 1.1 LSB | 0.986 | 0.999 | 0.992 |
 | drivers | 19.7 x 5.7 | drivers_column_edge | 0.9 ns | 0.49 | 0.67 | 0.45 |
 | drivers_row | 31.2 x 5.7 | drivers_row_edge | 0.9 ns | 0.58 | 0.71 | 0.55 |
-| column macro | 198.8 x 265.9 | column_span, column_kernels | 18 to 30 codes, 2.5 LSB | 25, 0.95 | 27, 0.48 | 24, 0.41 |
-| row4 macro | 795.2 x 327.0 | row crosstalk | 0.25 LSB | 0.097 | 0.132 | 0.062 |
+| column macro | 198.8 x 265.9 | column_span, column_kernels | 18 to 30 codes, 2.5 LSB | 24, 0.80 | 28, 0.48 | 20, 0.50 |
+| row4 macro | 795.2 x 327.0 | row crosstalk | 0.25 LSB | 0.102 | 0.133 | 0.074 |
 
 The comparator's two input pairs form one common-centroid quad of split
 devices with dummies, and its tail units are interleaved about the diode.
 The ramp's source and copy units and its reference and sink units sit in
 two matched rows with dummies, with ramp and vref run between vss lines. The
 bias's 16-unit reference array is common-centroid with the units that copy
-it. The drawn comparator's rise delay is about three times its schematic's,
+it, and the ramp's reference is sixteen of the same units in series, in rows
+under, among and over the array, so that its ratio to iref holds over
+temperature. The drawn comparator's rise delay is about three times its schematic's,
 because its first stage carries 14.5 fF of wiring, and the calibration
 removes it. The macros' pins are on metal at their edges, with vdd and vss
 as rails along both side edges. `build/layout/column.lef` and
@@ -198,8 +202,8 @@ ramp current (two source units, four sink units) and a 3.6 pF capacitor, which
 gives the column's LSB. The memory lines carry four cores' gates, so
 `drivers_row` drives them with buf_4 and inv_4 cells.
 
-All figures come from one run of `signoff run signoff/row.toml` (2026-12-22,
-this tree, SIGNOFF OPEN on one listed item) on the row bench, `benches/row.sp`,
+All figures come from one run of `signoff run signoff/row.toml` (2026-12-23,
+this tree, SIGNOFF OPEN on two listed items) on the row bench, `benches/row.sp`,
 with every block simulated from its extracted layout, joined by the
 schematic `cells/row4.spice` without wire loads between the blocks. The
 drawn row macro, with those wires, is checked by `signoff/row4.toml`. After
@@ -218,12 +222,12 @@ full scale.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_cold, 3 samples |
 |---|---|---|---|---|---|
-| Span of every column (row_span_low, row_span_high) | 18 to 30 codes | 26 | 27 | 25 to 26 | 25 to 29 |
-| Worst kernel error of any column (row_kernels_typical, row_kernels_corners) | 1.5 LSB at tt, 2.5 LSB | 0.95 | 0.55 | 0.90 | 1.95 |
-| Largest calibrated zero code (row_zero) | 1 code | 0 | 1 | 1 | 1 |
+| Span of every column (row_span_low, row_span_high) | 18 to 30 codes | 24 to 25 | 27 to 28 | 21 to 22 | 25 to 28 |
+| Worst kernel error of any column (row_kernels_typical, row_kernels_corners) | 1.5 LSB at tt, 2.5 LSB | 0.80 | 0.55 | 0.75 | 1.80 |
+| Largest calibrated zero code (row_zero) | 1 code | 0 | 1 | 0 | 1 |
 | Conversions with overflow (row_overflow) | 0 | 0 | 0 | 0 | 0 |
-| Crosstalk (row_crosstalk) | 0.25 LSB | 0.100 | 0.116 | 0.062 | 0.110 to 0.151 |
-| Model against its own transistor row (row_model_agreement) | 1 LSB at tt | 1.0 | | | |
+| Crosstalk (row_crosstalk) | 0.25 LSB | 0.100 | 0.131 | 0.088 | 0.083 to 0.097 |
+| Model against its own transistor row (row_model_agreement, missed) | 1 LSB at tt | 1.85 | | | |
 | Analog power a column (row_analog_power) | 2 uW | 0.91 | | | |
 | Logic power a column, routed N = 4 (row_logic_power) | 2 uW | 0.85 | | | |
 | Power a column (goal) | 2 uW | 1.76 | | | |
@@ -232,10 +236,10 @@ full scale.
 
 | Column | 0 | 1 | 2 | 3 |
 |---|---|---|---|---|
-| span at tt, ss_cold, ff_hot (codes) | 26, 27, 26 | 26, 27, 25 | 26, 27, 25 | 26, 27, 25 |
-| kernel error at tt, ss_cold, ff_hot (LSB) | 0.53, 0.48, 0.48 | 0.95, 0.55, 0.41 | 0.95, 0.48, 0.41 | 0.95, 0.48, 0.90 |
+| span at tt, ss_cold, ff_hot (codes) | 25, 28, 22 | 24, 27, 21 | 24, 27, 21 | 24, 27, 21 |
+| kernel error at tt, ss_cold, ff_hot (LSB) | 0.53, 0.05, 0.33 | 0.80, 0.55, 0.50 | 0.80, 0.45, 0.50 | 0.41, 0.48, 0.75 |
 | trim at tt, ss_cold, ff_hot | -1, 1, -2 | -1, 1, -2 | -1, 1, -2 | -1, 1, -2 |
-| zero code at tt, ss_cold, ff_hot | 0, 1, 1 | 0, 0, 0 | 0, 1, 0 | 0, 0, 0 |
+| zero code at tt, ss_cold, ff_hot | 0, 1, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
 | overflows | 0 | 0 | 0 | 0 |
 
 Crosstalk is the move of column 0's comparator rise between frames 1 and 2,
@@ -245,13 +249,21 @@ follows the other columns' comparators, whose state at the ramp's release
 and whose edges move the ramp against vref by 0.15 to 0.38 mV in the row
 run at tt. Runs with the extraction edited rule out the comparator's wiring
 to the ramp and the decoupling of vref, and the ramp pair at twice its
-width raises it to 0.140 LSB (doc/design_notes.rst). With mismatch, the trims of the three samples are
-1, 1, -4, 1; -1, 1, -1, 4; and 0, -2, 0, 2, and one zero conversion reads 1
-in each of two samples. The analog power a column is the row bench's supply
-power over five frames divided by four (0.74 uW at ss_cold and 1.33 uW at
-ff_hot), and the logic power a column is the routed row control's 3.38 uW at
-tt divided by four. The row model's bench runs its own transistor row at tt
-and reads 1.0 LSB, at its limit.
+width raises it to 0.140 LSB (doc/design_notes.rst). With mismatch, the
+trims of the three samples are 0, 0, 0, -3; 1, 3, 0, -5; and -3, 5, -3, 2,
+and three zero conversions of the second sample read 1. The analog power a
+column is the row bench's supply power over five frames divided by four
+(0.74 uW at ss_cold and 1.31 uW at ff_hot), and the logic power a column is
+the routed row control's 3.38 uW at tt divided by four.
+
+The row model's bench runs its own transistor row at tt and reads 1.85 LSB
+against 1, listed in `signoff/pending`. In frame 1 the transistors convert
++4 in columns 1 to 3 to 12, where the model's 12.58 rounds to 13, so their
+two-point correction maps the model's negative full scale (-11) 1.85 codes
+from the transistors' (-12). The model reads every negative full scale one
+code high and column 0's zero one code low in frame 2, as it did when the
+row read 1.0, and it leaves out the crosstalk that makes three full scales
+rise together earlier than one alone.
 
 The planted fault that leaves one column's first-stage clamp out moves the
 crosstalk figure to 0.059 LSB, not past its limit, and stands in
@@ -282,8 +294,9 @@ Run every test, pytest and then `signoff run` on each configuration in
 have finished. `akasha_column.toml` (the whole column), `row.toml` (the row
 of four) and `row4.toml` (the drawn row macro) run side by side with four
 cores each. The drawn blocks' own configurations (`core.toml`, `bias.toml`,
-`comparator.toml`, `ramp.toml`, `drivers.toml`) and the column macro's
-(`column.toml`) follow each other on one more core.
+`comparator.toml`, `ramp.toml`, `drivers.toml`), the column macro's
+(`column.toml`) and the hot crossings' (`column_hot.toml`) follow each
+other on one more core.
 
 ```
 make test
@@ -419,7 +432,7 @@ and `python3 -m akasha.flow --columns 4`).
 | akasha | measurement code: raw-file reader, column and row code decoders, two-tone spectrum, operand tables, model fits and bench, image run, logic and flow benches, plots |
 | layout | Magic scripts that draw each block from the PDK's device generators and kit cells, assemble the column and row macros and write their LEF views, and the picture script |
 | tests | pytest cases, in tests/cases the inputs of the raw-file cases, which each test session writes into build/test_cases, and in tests/faults the planted faults |
-| signoff | sign-off configurations, the locked limits and the pending list, and in signoff/crossings the configurations of runs outside CI |
+| signoff | sign-off configurations, the locked limits and the pending list, in signoff/parts the blocks and bench that the column's configurations share, and in signoff/crossings the configurations of runs outside CI |
 | doc | datasheet, design review table, design notes, crossing and power-up runs, plots |
 
 ## Planted faults
