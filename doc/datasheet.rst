@@ -60,7 +60,8 @@ full-scale conversions, as the specification does: the estimated sum is
 
 Overflow is set with code +15 when the comparator never trips in the count
 window, and with code -16 when it stays high through the window. Inputs
-within -4.4 to +4 never overflow anywhere in the operating conditions.
+within -4.4 to +4 overflow at none of the 24 crossings of the operating
+conditions (see "Operating conditions").
 
 Reset and calibration
 ---------------------
@@ -393,7 +394,7 @@ same corner. Mismatch rows use fixed seeds.
      - extracted
    * - Full scale of the drawn core alone (core_full_scale, signoff/core.toml)
      - 12 to 21 mV
-     - 16.9
+     - 16.8
      - 16.9
      - 16.7
      - extracted
@@ -683,7 +684,7 @@ to the ramp and the decoupling of vref as the path (see the design notes).
 Each comparator's first stage is clamped by a diode, which cuts its
 recovery after a trip from 5.3 to 3.6 us at tt on the drawn block, for
 0.6 us more rise delay that the calibration removes. The row without one
-clamp reads 0.059 LSB.
+clamp reads 0.063 LSB.
 
 Power a column at tt is 0.91 uW of analog power (the row bench's supply
 power over five frames, divided by four) and 0.85 uW of logic (the routed
@@ -799,8 +800,7 @@ its own configuration in ``signoff/``, whose run checks DRC in KLayout's deck
 and Magic's full rules, LVS, extraction, and one row on the block alone at
 the three corners. The whole column and the row are simulated from these
 extracted blocks. The figures in the table come from ``signoff run
-signoff/BLOCK.toml`` on each block (2026-12-22, and 2026-12-23 for the
-bias, this tree, SIGNOFF PASS),
+signoff/BLOCK.toml`` on each block (2026-12-23, this tree, SIGNOFF PASS),
 on the extracted layouts.
 
 .. list-table::
@@ -813,7 +813,7 @@ on the extracted layouts.
    * - core
      - 182.8 x 151.7
      - memories in mirrored pairs, common-centroid load pair
-     - core_full_scale 16.9 / 16.9 / 16.7 mV (12 to 21)
+     - core_full_scale 16.8 / 16.9 / 16.7 mV (12 to 21)
    * - bias
      - 100.0 x 67.4
      - 16-unit reference array common-centroid with the units that copy it,
@@ -829,11 +829,11 @@ on the extracted layouts.
      - source and copy units interdigitated in one row, reference and sink
        units common-centroid in another, dummies at both ends, ramp and vref
        between vss lines
-     - ramp_fall 0.990 / 1.001 / 0.989 LSB (0.9 to 1.1)
+     - ramp_fall 0.990 / 1.001 / 0.984 LSB (0.9 to 1.1)
    * - ramp_row
      - 264.4 x 44.0
      - as ramp, with two source, two copy, four reference and four sink units
-     - ramp_row_fall 0.986 / 0.999 / 0.992 LSB (0.9 to 1.1)
+     - ramp_row_fall 0.986 / 0.999 / 0.982 LSB (0.9 to 1.1)
    * - drivers
      - 19.7 x 5.7
      - kit buf_1 and inv_1 cells in one row between tap cells

@@ -442,9 +442,8 @@ block was drawn and on its extracted layout after.
      - timing_error_periods at three corners, listed in signoff/pending
        against 0.03 period.
    * - L8
-     - Positive full scale overflowed at 70 C and 1.71 V with high R and C,
-       because the ramp reference's long units lost 15.6% of current over
-       temperature.
+     - +4 overflowed at 70 C and 1.71 V with high R and C, because the ramp
+       reference's long units lost 15.6% of current over temperature.
      - serious
-     - Ramp reference built of sixteen reference-array units in series.
+     - Ramp reference of sixteen reference-array units in series.
      - column_hot_overflow in signoff/column_hot.toml.

@@ -134,16 +134,16 @@ PDK's device generators and kit cells, and `make layout` builds them all in
 one Magic session into `build/layout`, with the column and row macros and
 their LEF views. Each block's own configuration checks DRC (KLayout's deck
 and Magic's full rules), LVS and extraction, and one row on the block alone
-at the three corners, from `signoff run signoff/BLOCK.toml` (2026-12-22,
+at the three corners, from `signoff run signoff/BLOCK.toml` (2026-12-23,
 this tree, SIGNOFF PASS on each). Figures are from the extracted layouts.
 
 | Block | Size (um) | Own row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| core | 182.8 x 151.7 | core_full_scale | 12 to 21 mV | 16.9 | 16.9 | 16.7 |
+| core | 182.8 x 151.7 | core_full_scale | 12 to 21 mV | 16.8 | 16.9 | 16.7 |
 | bias | 100.0 x 67.4 | bias_ramp_sink | 4.0 to 8.2 nA | 6.42 | 6.39 | 6.47 |
 | comparator | 76.0 x 74.9 | comparator_rise_delay | 1.5 to 3.9 us | 2.47 | 3.06 | 2.04 |
-| ramp | 168.0 x 34.0 | ramp_fall | 0.9 to 1.1 LSB | 0.990 | 1.001 | 0.989 |
-| ramp_row | 264.4 x 44.0 | ramp_row_fall | 0.9 to 1.1 LSB | 0.986 | 0.999 | 0.992 |
+| ramp | 168.0 x 34.0 | ramp_fall | 0.9 to 1.1 LSB | 0.990 | 1.001 | 0.984 |
+| ramp_row | 264.4 x 44.0 | ramp_row_fall | 0.9 to 1.1 LSB | 0.986 | 0.999 | 0.982 |
 | drivers | 19.7 x 5.7 | drivers_column_edge | 0.9 ns | 0.49 | 0.67 | 0.45 |
 | drivers_row | 31.2 x 5.7 | drivers_row_edge | 0.9 ns | 0.58 | 0.71 | 0.55 |
 | column macro | 198.8 x 265.9 | column_span, column_kernels | 18 to 30 codes, 2.5 LSB | 24, 0.80 | 28, 0.48 | 20, 0.50 |
@@ -266,7 +266,7 @@ row read 1.0, and it leaves out the crosstalk that makes three full scales
 rise together earlier than one alone.
 
 The planted fault that leaves one column's first-stage clamp out moves the
-crosstalk figure to 0.059 LSB, not past its limit, and stands in
+crosstalk figure to 0.063 LSB, not past its limit, and stands in
 `signoff/pending`. The clamp stays because it cuts the comparator's
 recovery after a trip from 5.3 to 3.6 us at tt, for 0.6 us more rise delay
 that the calibration removes (hand runs on the drawn block, see
@@ -447,5 +447,5 @@ and the check named below must fail on that copy.
 | One of the ramp's two reference diode units deleted, in the schematic and the layout | tests/faults/ramp_reference_unit_dropped.patch | model_span in signoff/akasha_column.toml, from the model bench without its transistor column (the fitted model's span halves, while ramp_fall still reads about 1 LSB) |
 | The first stage of the cmp synchroniser removed | tests/faults/synchroniser_stage_dropped.patch | logic_bench in signoff/akasha_column.toml (20 cases fail) |
 | A count clock gate's enable missing the last detect phase | tests/faults/count_gate_phase_dropped.patch | logic_bench in signoff/akasha_column.toml (16 cases fail) |
-| Column 1's first-stage clamp left out in the row | tests/faults/row_clamp_dropped.patch | not caught: row_crosstalk_typical in signoff/row.toml reads 0.059 LSB against 0.25, listed in signoff/pending |
+| Column 1's first-stage clamp left out in the row | tests/faults/row_clamp_dropped.patch | not caught: row_crosstalk_typical in signoff/row.toml reads 0.063 LSB against 0.25, listed in signoff/pending |
 | The comparator mirror's stage1 tap drawn on XMlb's source strip | tests/faults/comparator_mirror_tap_on_source.patch | LVS in signoff/comparator.toml |
