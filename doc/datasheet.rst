@@ -915,7 +915,8 @@ extracted macros with their drawn wires:
 
 In the same row macro runs every column's span is 24 or 25 codes at tt, 28
 or 29 at ss_cold and 21 or 22 at ff_hot, the worst kernel error 0.80, 1.48
-and 0.75 LSB, and the analog power 0.93, 0.75 and 1.34 uW a column. The drawn row's crosstalk is about 0.07 LSB above its
+and 0.75 LSB, and the analog power 0.93, 0.75 and 1.34 uW a column. The
+drawn row's crosstalk is about 0.07 LSB above its
 schematic's at tt (0.015 LSB), and its path has not been found: the cmp
 outputs couple to no shared line, column 0's nets couple to the other
 columns by 7 aF, and moving the couplings of iramp, vbn and iref to vss

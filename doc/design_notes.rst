@@ -691,8 +691,10 @@ Positive full scale clipped hot with high capacitors
 The ramp reference was three 1.88/20 units in series, mirrored from the
 reference array of 1.86/2 units. The ratio of two channel lengths in weak
 inversion follows their threshold difference over nU_T, so the ramp current
-fell 15.6% from 0 to 70 C (6.46 to 5.45 nA at tt, bias bench on the
-schematic), while a multiplier tail fell 2.4% and the core's full scale held.
+fell 15.6% from 0 to 70 C (6.46 to 5.45 nA at tt, a hand sweep of the
+schematic bias into the bias bench's load, not kept), while a copy of one
+multiplier tail fell 2.4% in the same sweep and the core's full scale held
+(core_full_scale 16.8, 16.9 and 16.7 mV at tt, ss_cold and ff_hot).
 The LSB then fell with temperature on top of the high MIM corner. The whole
 column at ss and at ff, 1.71 V, 70 C, with high R and C
 (``signoff sim signoff/column_hot.toml column``, extracted blocks) read +15
@@ -702,7 +704,7 @@ hot with low ones, where the two effects cancel, so no CI row saw it.
 
 The ramp reference is now sixteen of the array's own units in series, so its
 ratio to iref is a count of units. Its current rises 1.0% from 0 to 70 C at
-every process corner (schematic), and the extracted bias gives 6.42, 6.39
+every process corner (the same hand sweep), and the extracted bias gives 6.42, 6.39
 and 6.47 nA at tt, ss_cold and ff_hot. Sixteen units rather than seventeen
 (6.05 nA) centre the span between the crossings, because the LSB still
 follows the MIM corner by about 12% each way. The same runs now read +14 and
